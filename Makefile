@@ -1,0 +1,55 @@
+# Aparx receive front end
+#   make          the receiver on the 32-bit pattern at the typical corner
+#   make test     measurement tests, then signoff run on every configuration in signoff/
+#   make records  the recorded runs of the design review (doc/design_review.rst)
+
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss_cold ss_hot ff_cold
+
+.PHONY: all sim patterns test unit signoff records stress thresholds divider-vgs power-seq clean
+
+all: sim
+
+sim:
+	$(SIGNOFF) sim signoff/aparx.toml prbs --corner tt
+
+patterns:
+	tclsh scripts/gen_pattern.tcl benches/patterns
+
+test: unit signoff
+
+unit:
+	tclsh tests/run.tcl
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+records: stress thresholds divider-vgs power-seq
+
+# R1: 21 alternating bits then two zeros at ratio 4.9, every corner
+stress:
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim records/records.toml stress --corner $$corner || exit 1; \
+	done
+
+# R3: code-8 thresholds at every corner
+thresholds:
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim signoff/aparx.toml threshold --corner $$corner || exit 1; \
+	done
+
+# R4: largest switch gate-source voltage at ff_cold
+divider-vgs:
+	$(SIGNOFF) sim records/divider.toml divider_vgs --corner ff_cold
+
+# R5: power sequencing, largest voltage across an lv device
+power-seq:
+	for corner in tt ff_cold; do \
+	  $(SIGNOFF) sim records/bias.toml power_seq --corner $$corner || exit 1; \
+	done
+
+clean:
+	rm -rf build spec

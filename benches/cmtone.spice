@@ -1,0 +1,31 @@
+Aparx receiver, 32-bit pattern at ratio 9.9 with a 2 Vpp 1 MHz common-mode tone
+.include $ROOT/cells/divider.spice
+.include $ROOT/cells/rx_core.spice
+.include $ROOT/cells/aparx_rx.spice
+.include $ROOT/benches/patterns/prbs32.inc
+.include $ROOT/benches/bus.inc
+.include $ROOT/benches/receiver.inc
+
+* ratio 9.9, HYSP 10, HYSN 8
+.param d0=1 d1=0 d2=1 d3=0
+.param hp0=0 hp1=1 hp2=0 hp3=1
+.param hn0=0 hn1=0 hn2=0 hn3=1
+
+* The tone period is two bits. Started at its peak on a bit edge, it puts one of its two peaks
+* on every bit edge, so pulses of both polarities meet both peaks in one run.
+VCM cm 0 SIN(0 1 1MEG 0 0 {90 - 360 * 1e6 * tfirst})
+
+.option method=gear
+.tran 0.2n {tstop} 0 0.2n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save bh bl rxd
+run
+let vbus = v(bh) - v(bl)
+let rxd = v(rxd)
+wrdata rx.dat vbus rxd
+.endc
+.end

@@ -1,0 +1,30 @@
+Aparx receiver, 8-bit pattern at ratio 14.9, code 8 on both latches
+.include $ROOT/cells/divider.spice
+.include $ROOT/cells/rx_core.spice
+.include $ROOT/cells/aparx_rx.spice
+.include $ROOT/benches/patterns/pattern8.inc
+.include $ROOT/benches/bus.inc
+.include $ROOT/benches/receiver.inc
+
+* ratio 14.9, HYSP 8, HYSN 8
+.param d0=0 d1=1 d2=0 d3=1
+.param hp0=0 hp1=0 hp2=0 hp3=1
+.param hn0=0 hn1=0 hn2=0 hn3=1
+VCM cm 0 0
+
+.option method=gear
+.tran 0.2n {tstop} 0 0.2n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save bh bl rxd xdut.outp xdut.outn xdut.sample
+run
+let vbus = v(bh) - v(bl)
+let rxd = v(rxd)
+let vlatch = v(xdut.outp) - v(xdut.outn)
+let sample = v(xdut.sample)
+wrdata rx.dat vbus rxd vlatch sample
+.endc
+.end

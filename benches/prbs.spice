@@ -1,0 +1,34 @@
+Aparx receiver, 32-bit pattern at 2 Mbps, ratio 4.9
+.include $ROOT/cells/divider.spice
+.include $ROOT/cells/rx_core.spice
+.include $ROOT/cells/aparx_rx.spice
+.include $ROOT/benches/patterns/prbs32.inc
+.include $ROOT/benches/bus.inc
+.include $ROOT/benches/receiver.inc
+
+* ratio 4.9, HYSP 15, HYSN 8
+.param d0=0 d1=0 d2=0 d3=0
+.param hp0=1 hp1=1 hp2=1 hp3=1
+.param hn0=0 hn1=0 hn2=0 hn3=1
+VCM cm 0 0
+
+.option method=gear
+.tran 0.2n {tstop} 0 0.2n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save bh bl rxd vdd33 vdd12 ibias vsup33#branch vsup12#branch vibm#branch
+run
+let vbus = v(bh) - v(bl)
+let rxd = v(rxd)
+let vdd33 = v(vdd33)
+let i33 = i(vsup33)
+let vdd12 = v(vdd12)
+let i12 = i(vsup12)
+let vib = v(ibias)
+let iib = -i(vibm)
+wrdata rx.dat vbus rxd vdd33 i33 vdd12 i12 vib iib
+.endc
+.end

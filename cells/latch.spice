@@ -1,0 +1,94 @@
+* Aparx StrongArm latch with hysteresis DAC and set-reset latch
+.subckt latch INP INN SAMPLE HYS0 HYS1 HYS2 HYS3 VBN VBNC HIT VDD12 VSS
+
+* input pair and tail
+* 8u/0.5u ng=4: matching, 2.8 mV sigma
+XM1 DP INP TAIL VSS sg13_lv_nmos w=8u l=0.5u ng=4
+XM2 DN INN TAIL VSS sg13_lv_nmos w=8u l=0.5u ng=4
+* 4u/0.13u: copied by the bias replica
+XMT TAIL SAMPLE VSS VSS sg13_lv_nmos w=4u l=0.13u
+
+* regeneration
+* 2u/0.13u: fast regeneration, offset divided by the pair's gain
+XM3 OP ON DP VSS sg13_lv_nmos w=2u l=0.13u
+XM4 ON OP DN VSS sg13_lv_nmos w=2u l=0.13u
+* 1u/0.13u: holds the losing output, small load on OP and ON
+XM5 OP ON VDD12 VDD12 sg13_lv_pmos w=1u l=0.13u
+XM6 ON OP VDD12 VDD12 sg13_lv_pmos w=1u l=0.13u
+
+* precharge
+* 0.5u: resets OP and ON well inside the 19 ns precharge
+XP1 OP SAMPLE VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
+XP2 ON SAMPLE VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
+* 2u: carries the DAC current during reset
+XP3 DP SAMPLE VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
+XP4 DN SAMPLE VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
+* The DAC current would leave DN lower than DP after reset, by an amount that follows the
+* PMOS strength over corners, so both nodes are shorted while SAMPLE is low.
+XPE DP SAMPLE DN VDD12 sg13_lv_pmos w=1u l=0.13u
+
+* hysteresis DAC on the INN-side integration node
+* DN is the node that must win at zero input, so INP has to overcome the DAC current.
+* Each bit is k units of 0.9u/2u under a cascode of k times 0.9u/0.5u (2.4 uA a unit at tt,
+* about 3.8 mV a code over a 9 mV systematic offset at tt).
+* A bit is turned off at the cascode gate, which goes to VSS, so DN sees the same drains at
+* every code and an off cascode cannot conduct back into DN late in the evaluation.
+XC0 DN G0 DX0 VSS sg13_lv_nmos w=0.9u l=0.5u
+XU0 DX0 VBN VSS VSS sg13_lv_nmos w=0.9u l=2u
+XT0 VBNC HYS0 G0 VSS sg13_lv_nmos w=0.5u l=0.13u
+XD0 G0 HYSB0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIP0 HYSB0 HYS0 VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
+XIN0 HYSB0 HYS0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XC1 DN G1 DX1 VSS sg13_lv_nmos w=1.8u l=0.5u
+XU1 DX1 VBN VSS VSS sg13_lv_nmos w=1.8u l=2u
+XT1 VBNC HYS1 G1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XD1 G1 HYSB1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIP1 HYSB1 HYS1 VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
+XIN1 HYSB1 HYS1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XC2 DN G2 DX2 VSS sg13_lv_nmos w=3.6u l=0.5u
+XU2 DX2 VBN VSS VSS sg13_lv_nmos w=3.6u l=2u
+XT2 VBNC HYS2 G2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XD2 G2 HYSB2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIP2 HYSB2 HYS2 VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
+XIN2 HYSB2 HYS2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XC3 DN G3 DX3 VSS sg13_lv_nmos w=7.2u l=0.5u
+XU3 DX3 VBN VSS VSS sg13_lv_nmos w=7.2u l=2u
+XT3 VBNC HYS3 G3 VSS sg13_lv_nmos w=0.5u l=0.13u
+XD3 G3 HYSB3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIP3 HYSB3 HYS3 VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
+XIN3 HYSB3 HYS3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* always-on half unit
+XCH DN VBNC DXH VSS sg13_lv_nmos w=0.45u l=0.5u
+XUH DXH VBN VSS VSS sg13_lv_nmos w=0.45u l=2u
+
+* DAC load copy on DP
+* One off device of the same total cascode width gives DP the drain load that the DAC puts on DN.
+XCD DP VSS VSS VSS sg13_lv_nmos w=13.95u l=0.5u
+
+* set-reset latch, HIT set when OP falls
+* 1u/0.13u NAND devices: equal load on OP and ON, drive a flop input and 10 fF
+XNA1 HIT OP NA1 VSS sg13_lv_nmos w=1u l=0.13u
+XNA2 NA1 HITB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPA1 HIT OP VDD12 VDD12 sg13_lv_pmos w=1u l=0.13u
+XPA2 HIT HITB VDD12 VDD12 sg13_lv_pmos w=1u l=0.13u
+XNB1 HITB ON NB1 VSS sg13_lv_nmos w=1u l=0.13u
+XNB2 NB1 HIT VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPB1 HITB ON VDD12 VDD12 sg13_lv_pmos w=1u l=0.13u
+XPB2 HITB HIT VDD12 VDD12 sg13_lv_pmos w=1u l=0.13u
+
+* wire load estimate
+CWDP DP VSS 1f
+CWDN DN VSS 1f
+CWOP OP VSS 1f
+CWON ON VSS 1f
+CWTAIL TAIL VSS 1f
+CWHIT HIT VSS 1f
+CWHITB HITB VSS 1f
+CWNA1 NA1 VSS 0.5f
+CWNB1 NB1 VSS 0.5f
+CWDX0 DX0 VSS 0.5f
+CWDX1 DX1 VSS 0.5f
+CWDX2 DX2 VSS 0.5f
+CWDX3 DX3 VSS 0.5f
+CWDXH DXH VSS 0.5f
+.ends latch

@@ -1,0 +1,305 @@
+# Waveform measurements for the Aparx benches: bit errors, pulse delay, power, thresholds.
+# Every procedure raises an error on input it cannot judge, so a bench never reports a
+# figure from a missing, short or garbled waveform.
+
+namespace eval rxmeasure {}
+
+# table reader
+
+proc rxmeasure::read_table {path} {
+    if {![file readable $path]} {
+        error "rxmeasure: cannot read $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[llength $lines] < 3} {
+        error "rxmeasure: $path holds no waveform"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $names 0] ne "time"} {
+        error "rxmeasure: $path has no header line starting with time"
+    }
+    set width [llength $names]
+    foreach name $names {
+        set columns($name) {}
+    }
+    set number 1
+    set last -Inf
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "rxmeasure: $path line $number has [llength $fields] fields, expected $width"
+        }
+        foreach name $names value $fields {
+            if {![string is double -strict $value]} {
+                error "rxmeasure: $path line $number: '$value' is not a number"
+            }
+            lappend columns($name) $value
+        }
+        set time [lindex $fields 0]
+        if {$time < $last} {
+            error "rxmeasure: $path line $number: time runs backwards"
+        }
+        set last $time
+    }
+    set table [dict create]
+    foreach name $names {
+        dict set table $name $columns($name)
+    }
+    return $table
+}
+
+proc rxmeasure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "rxmeasure: waveform has no column $name (has [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# interpolation and crossings
+
+# index of the last sample at or before t (binary search)
+proc rxmeasure::index_before {times t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "rxmeasure: time $t lies outside the waveform"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc rxmeasure::value_at {times values t} {
+    set i [index_before $times $t]
+    if {$i >= [llength $times] - 1} {
+        return [lindex $values end]
+    }
+    set t0 [lindex $times $i]
+    set t1 [lindex $times [expr {$i + 1}]]
+    set v0 [lindex $values $i]
+    set v1 [lindex $values [expr {$i + 1}]]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# first crossing of level in direction rise or fall within [from, to]; "" if none
+proc rxmeasure::first_crossing {times values level direction from to} {
+    set i [index_before $times $from]
+    set count [llength $times]
+    set v0 [value_at $times $values $from]
+    set t0 $from
+    for {incr i} {$i < $count} {incr i} {
+        set t1 [lindex $times $i]
+        set v1 [lindex $values $i]
+        if {$t1 > $to} {
+            set v1 [value_at $times $values $to]
+            set t1 $to
+        }
+        if {$direction eq "rise"} {
+            set hit [expr {$v0 < $level && $v1 >= $level}]
+        } elseif {$direction eq "fall"} {
+            set hit [expr {$v0 > $level && $v1 <= $level}]
+        } else {
+            error "rxmeasure: direction must be rise or fall, not $direction"
+        }
+        if {$hit} {
+            if {$v1 == $v0} {
+                return $t1
+            }
+            return [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+        if {$t1 >= $to} {
+            break
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return ""
+}
+
+# extreme (max or min) of values within [from, to]: returns {time value}
+proc rxmeasure::extreme {times values kind from to} {
+    set best_t $from
+    set best_v [value_at $times $values $from]
+    set i [index_before $times $from]
+    set count [llength $times]
+    for {incr i} {$i < $count} {incr i} {
+        set t [lindex $times $i]
+        if {$t > $to} {
+            break
+        }
+        set v [lindex $values $i]
+        if {($kind eq "max" && $v > $best_v) || ($kind eq "min" && $v < $best_v)} {
+            set best_t $t
+            set best_v $v
+        }
+    }
+    return [list $best_t $best_v]
+}
+
+# pattern description written by scripts/gen_pattern.tcl
+
+proc rxmeasure::read_pattern {path} {
+    if {![file readable $path]} {
+        error "rxmeasure: cannot read pattern $path"
+    }
+    set channel [open $path r]
+    set pattern [dict create]
+    while {[gets $channel line] >= 0} {
+        if {[string match "#*" $line] || [string trim $line] eq ""} {
+            continue
+        }
+        dict set pattern [lindex $line 0] [lindex $line 1]
+    }
+    close $channel
+    foreach key {bit_ns sample_after_ns bits edges pulses} {
+        if {![dict exists $pattern $key]} {
+            error "rxmeasure: pattern $path has no $key"
+        }
+    }
+    if {[llength [dict get $pattern bits]] != [llength [dict get $pattern edges]]} {
+        error "rxmeasure: pattern $path has unequal bit and edge lists"
+    }
+    return $pattern
+}
+
+# bit errors: RXD sampled sample_after_ns after each nominal bit edge, against vdd/2
+
+proc rxmeasure::bit_errors {pattern times rxd vdd} {
+    set errors 0
+    set after [expr {[dict get $pattern sample_after_ns] * 1e-9}]
+    foreach bit [dict get $pattern bits] edge [dict get $pattern edges] {
+        set level [value_at $times $rxd [expr {$edge * 1e-9 + $after}]]
+        set seen [expr {$level > $vdd / 2.0 ? 1 : 0}]
+        if {$seen != $bit} {
+            incr errors
+        }
+    }
+    return $errors
+}
+
+# one bus pulse: {t50 peak baseline tau} of the differential bus voltage
+proc rxmeasure::bus_pulse {times vbus start polarity} {
+    set t0 [expr {$start * 1e-9}]
+    set base [value_at $times $vbus $t0]
+    set kind [expr {$polarity > 0 ? "max" : "min"}]
+    lassign [extreme $times $vbus $kind $t0 [expr {$t0 + 30e-9}]] t_peak v_peak
+    set height [expr {$v_peak - $base}]
+    if {$height * $polarity < 0.1} {
+        error "rxmeasure: no bus pulse of polarity $polarity at $start ns"
+    }
+    set direction [expr {$polarity > 0 ? "rise" : "fall"}]
+    set back [expr {$polarity > 0 ? "fall" : "rise"}]
+    set t50 [first_crossing $times $vbus [expr {$base + 0.5 * $height}] $direction $t0 $t_peak]
+    if {$t50 eq ""} {
+        set t50 $t_peak
+    }
+    set t_decay [first_crossing $times $vbus [expr {$base + $height / exp(1.0)}] $back $t_peak \
+        [expr {$t0 + 400e-9}]]
+    set tau [expr {$t_decay eq "" ? -1 : $t_decay - $t_peak}]
+    return [list $t50 $height $base $tau]
+}
+
+# delay of each pulse from the 50% point of its leading edge to the RXD edge it must cause;
+# a pulse with no such edge before the next nominal bit edge counts as missing_ns
+proc rxmeasure::pulse_delays {pattern times vbus rxd vdd {missing_ns 500}} {
+    set bit_s [expr {[dict get $pattern bit_ns] * 1e-9}]
+    set edges [dict get $pattern edges]
+    set result {}
+    foreach pulse [dict get $pattern pulses] {
+        lassign $pulse start polarity index
+        lassign [bus_pulse $times $vbus $start $polarity] t50
+        set end [expr {[lindex $edges $index] * 1e-9 + $bit_s}]
+        if {$end > [lindex $times end]} {
+            set end [lindex $times end]
+        }
+        set direction [expr {$polarity > 0 ? "rise" : "fall"}]
+        set t_rxd [first_crossing $times $rxd [expr {$vdd / 2.0}] $direction $t50 $end]
+        if {$t_rxd eq ""} {
+            lappend result [expr {$missing_ns * 1e-9}]
+        } else {
+            lappend result [expr {$t_rxd - $t50}]
+        }
+    }
+    return $result
+}
+
+proc rxmeasure::worst {values} {
+    if {[llength $values] == 0} {
+        error "rxmeasure: nothing to take the worst of"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {$value > $worst} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# average power from pairs of supply voltage and source current (ngspice sign: a source
+# delivering power has negative current), trapezoidal over [from, to]
+proc rxmeasure::average_power {times pairs from to} {
+    if {$to <= $from} {
+        error "rxmeasure: empty power window"
+    }
+    set energy 0.0
+    set count [llength $times]
+    set previous_t ""
+    for {set i 0} {$i < $count} {incr i} {
+        set t [lindex $times $i]
+        if {$t < $from || $t > $to} {
+            continue
+        }
+        set p 0.0
+        foreach {volts amps} $pairs {
+            set p [expr {$p - [lindex $volts $i] * [lindex $amps $i]}]
+        }
+        if {$previous_t ne ""} {
+            set energy [expr {$energy + 0.5 * ($p + $previous_p) * ($t - $previous_t)}]
+        }
+        set previous_t $t
+        set previous_p $p
+    }
+    if {$previous_t eq ""} {
+        error "rxmeasure: no samples in the power window"
+    }
+    return [expr {$energy / ($to - $from)}]
+}
+
+# threshold of a latch from a slow ramp: the input at the SAMPLE rise that produced the first
+# rising edge of hit within [from, to]
+proc rxmeasure::ramp_threshold {times vin sample hit vdd from to} {
+    if {[value_at $times $hit $from] > $vdd / 2.0} {
+        error "rxmeasure: the latch output was already high at the start of the ramp"
+    }
+    set t_hit [first_crossing $times $hit [expr {$vdd / 2.0}] rise $from $to]
+    if {$t_hit eq ""} {
+        error "rxmeasure: the latch output never rose between [expr {$from * 1e9}] and [expr {$to * 1e9}] ns"
+    }
+    set t_sample ""
+    set t [expr {$t_hit - 30e-9}]
+    while {1} {
+        set next [first_crossing $times $sample [expr {$vdd / 2.0}] rise $t $t_hit]
+        if {$next eq ""} {
+            break
+        }
+        set t_sample $next
+        set t [expr {$next + 1e-12}]
+    }
+    if {$t_sample eq ""} {
+        error "rxmeasure: no SAMPLE edge before the latch output rose"
+    }
+    return [value_at $times $vin $t_sample]
+}

@@ -1,0 +1,240 @@
+#!/usr/bin/env tclsh
+# Tests of the measurement scripts and the pattern generator.
+# Usage: tclsh tests/run.tcl   (prints "N passed, N failed" and exits non-zero on a failure)
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+source [file join $root scripts rxmeasure.tcl]
+
+set work [file join [::tcltest::temporaryDirectory] aparx_tests_[pid]]
+file delete -force $work
+file mkdir $work
+exec tclsh [file join $cases make_cases.tcl] $work
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# run a script with SIGNOFF_VDD set; returns {exit_code output}
+proc run_script {script args} {
+    global root env
+    set env(SIGNOFF_VDD) 1.2
+    catch {unset env(SIGNOFF_DIR)}
+    set code [catch {exec tclsh [file join $root scripts $script] {*}$args 2>@1} output]
+    return [list $code $output]
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+        return ""
+    }
+    return $value
+}
+
+# tables
+
+test table-1 {a valid table gives its columns} -body {
+    set table [rxmeasure::read_table [file join $work four_bits.dat]]
+    list [llength [rxmeasure::column $table time]] [lindex [rxmeasure::column $table vbus] 0]
+} -result {4401 2.700000}
+
+test table-2 {a missing file fails} -body {
+    rxmeasure::read_table [file join $work nothing.dat]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test table-3 {a garbled number fails} -body {
+    rxmeasure::read_table [file join $cases garbled.dat]
+} -returnCodes error -match glob -result {*is not a number*}
+
+test table-4 {a missing column fails} -body {
+    rxmeasure::column [rxmeasure::read_table [file join $cases no_rxd.dat]] rxd
+} -returnCodes error -match glob -result {*no column rxd*}
+
+# crossings and extremes
+
+set ramp_t {0 1 2 3 4}
+set ramp_v {0 0.25 0.5 0.75 1.0}
+
+test cross-1 {a rising crossing is found at its interpolated time} -body {
+    rxmeasure::first_crossing $ramp_t $ramp_v 0.6 rise 0 4
+} -result 2.4
+
+test cross-2 {a rising ramp has no falling crossing} -body {
+    rxmeasure::first_crossing $ramp_t $ramp_v 0.6 fall 0 4
+} -result {}
+
+test cross-3 {outside the waveform fails} -body {
+    rxmeasure::value_at $ramp_t $ramp_v 5
+} -returnCodes error -match glob -result {*outside*}
+
+test worst-1 {the worst of two unequal values, in both orders} -body {
+    list [rxmeasure::worst {1 3}] [rxmeasure::worst {3 1}] [rxmeasure::worst {-2 -5}]
+} -result {3 3 -2}
+
+test extreme-1 {the minimum and the maximum, in both orders} -body {
+    list [lindex [rxmeasure::extreme {0 1 2 3} {0 -2 5 1} min 0 3] 1] \
+        [lindex [rxmeasure::extreme {0 1 2 3} {0 5 -2 1} max 0 3] 1]
+} -result {-2 5}
+
+# receiver figures on the synthetic four-bit run
+
+test bits-1 {a correct RXD has no bit error} -body {
+    set pattern [rxmeasure::read_pattern [file join $cases four_bits.txt]]
+    set table [rxmeasure::read_table [file join $work four_bits.dat]]
+    rxmeasure::bit_errors $pattern [rxmeasure::column $table time] [rxmeasure::column $table rxd] 1.2
+} -result 0
+
+test bits-2 {an inverted RXD is wrong in every bit} -body {
+    set inverted {}
+    foreach value [rxmeasure::column $table rxd] {
+        lappend inverted [expr {1.2 - $value}]
+    }
+    rxmeasure::bit_errors $pattern [rxmeasure::column $table time] $inverted 1.2
+} -result 4
+
+test delay-1 {each pulse is 40 ns from its 50% point to RXD} -body {
+    set delays [rxmeasure::pulse_delays $pattern [rxmeasure::column $table time] \
+        [rxmeasure::column $table vbus] [rxmeasure::column $table rxd] 1.2]
+    set ok 1
+    foreach delay $delays {
+        if {![near $delay 40e-9 0.5e-9]} { set ok 0 }
+    }
+    list [llength $delays] $ok
+} -result {2 1}
+
+test delay-2 {an RXD edge of the wrong direction counts as a missing 500 ns} -body {
+    set delays [rxmeasure::pulse_delays $pattern [rxmeasure::column $table time] \
+        [rxmeasure::column $table vbus] $inverted 1.2]
+    list [expr {round([lindex $delays 0] * 1e9)}] [expr {round([lindex $delays 1] * 1e9)}]
+} -result {500 500}
+
+test bus-1 {bus pulse heights and decay times with their signs} -body {
+    set times [rxmeasure::column $table time]
+    set vbus [rxmeasure::column $table vbus]
+    lassign [rxmeasure::bus_pulse $times $vbus 500 -1] t50n heightn basen taun
+    lassign [rxmeasure::bus_pulse $times $vbus 1000 1] t50p heightp basep taup
+    list [near $heightn -2.2 0.01] [near $taun 130e-9 2e-9] [near $heightp 2.2 0.05] \
+        [near $taup 35e-9 1e-9] [near $t50n 502e-9 0.3e-9]
+} -result {1 1 1 1 1}
+
+test bus-2 {a pulse of the wrong polarity is no pulse} -body {
+    rxmeasure::bus_pulse [rxmeasure::column $table time] [rxmeasure::column $table vbus] 500 1
+} -returnCodes error -match glob -result {*no bus pulse*}
+
+test power-1 {power of three supplies with their own signs} -body {
+    set pairs {}
+    foreach {volts amps} {vdd33 i33 vdd12 i12 vib iib} {
+        lappend pairs [rxmeasure::column $table $volts] [rxmeasure::column $table $amps]
+    }
+    near [rxmeasure::average_power [rxmeasure::column $table time] $pairs 0 2e-6] 222e-6 1e-9
+} -result 1
+
+# thresholds
+
+test ramp-1 {the trip point of a ramp is the input at the SAMPLE edge that flipped HIT} -body {
+    set ramp [rxmeasure::read_table [file join $work ramp.dat]]
+    set trip [rxmeasure::ramp_threshold [rxmeasure::column $ramp time] [rxmeasure::column $ramp vin] \
+        [rxmeasure::column $ramp sample] [rxmeasure::column $ramp hitp] 1.2 1e-6 11e-6]
+    expr {$trip >= 0.042 && $trip < 0.0423}
+} -result 1
+
+test ramp-2 {a latch output that never rises fails} -body {
+    rxmeasure::ramp_threshold [rxmeasure::column $ramp time] [rxmeasure::column $ramp vin] \
+        [rxmeasure::column $ramp sample] [rxmeasure::column $ramp hitp] 1.2 12e-6 22e-6
+} -returnCodes error -match glob -result {*never rose*}
+
+test ramp-3 {a latch output high before the ramp fails} -body {
+    rxmeasure::ramp_threshold [rxmeasure::column $ramp time] [rxmeasure::column $ramp vin] \
+        [rxmeasure::column $ramp sample] [rxmeasure::column $ramp hitp] 1.2 8e-6 11e-6
+} -returnCodes error -match glob -result {*already high*}
+
+# command-line scripts
+
+test figures-1 {the receiver figures of the synthetic run} -body {
+    lassign [run_script rx_figures.tcl [file join $cases four_bits.txt] bit_errors,delay,power \
+        [file join $work four_bits.dat]] code output
+    list $code [figure $output bit_errors] [near [figure $output delay_ns] 40 0.5] \
+        [figure $output power_mw] [figure $output bus_tau_neg_ns]
+} -result {0 0 1 0.2220 130.0}
+
+test figures-2 {a garbled table fails the receiver figures} -body {
+    lassign [run_script rx_figures.tcl [file join $cases four_bits.txt] bit_errors \
+        [file join $cases garbled.dat]] code output
+    list $code [figure $output bit_errors]
+} -result {1 {}}
+
+test figures-3 {a missing table fails the receiver figures} -body {
+    lindex [run_script rx_figures.tcl [file join $cases four_bits.txt] bit_errors \
+        [file join $work nothing.dat]] 0
+} -result 1
+
+test figures-4 {a table that ends before the pattern fails} -body {
+    lindex [run_script rx_figures.tcl [file join $cases four_bits.txt] bit_errors \
+        [file join $cases short.dat]] 0
+} -result 1
+
+test figures-5 {an unknown figure name fails} -body {
+    lindex [run_script rx_figures.tcl [file join $cases four_bits.txt] bit_error \
+        [file join $work four_bits.dat]] 0
+} -result 1
+
+test figures-6 {no supply voltage fails} -body {
+    unset env(SIGNOFF_VDD)
+    catch {exec tclsh [file join $root scripts rx_figures.tcl] [file join $cases four_bits.txt] \
+        bit_errors [file join $work four_bits.dat] 2>@1}
+} -result 1
+
+test threshold-1 {thresholds referred to the latch input with the follower gain} -body {
+    lassign [run_script threshold_figures.tcl [file join $work ramp.dat] 1e-6 11e-6 12e-6 22e-6] code output
+    list $code [figure $output gain_pos] [figure $output gain_neg] \
+        [near [figure $output vth_pos_mv] 37.8 0.25] [near [figure $output vth_neg_mv] 27.0 0.25]
+} -result {0 0.9000 0.9000 1 1}
+
+test threshold-3 {swapped ramp windows fail the thresholds} -body {
+    lindex [run_script threshold_figures.tcl [file join $work ramp.dat] 12e-6 22e-6 1e-6 11e-6] 0
+} -result 1
+
+test threshold-2 {a missing table fails the thresholds} -body {
+    lindex [run_script threshold_figures.tcl [file join $work nothing.dat] 1e-6 11e-6 12e-6 22e-6] 0
+} -result 1
+
+# generated patterns
+
+test pattern-1 {the committed patterns are those the generator writes} -body {
+    set fresh [file join $work patterns]
+    exec tclsh [file join $root scripts gen_pattern.tcl] $fresh
+    set differ {}
+    foreach path [lsort [glob [file join $fresh *]]] {
+        set name [file tail $path]
+        set channel [open $path]
+        set new [read $channel]
+        close $channel
+        set channel [open [file join $root benches patterns $name]]
+        set old [read $channel]
+        close $channel
+        if {$new ne $old} { lappend differ $name }
+    }
+    set differ
+} -result {}
+
+test pattern-2 {the 32-bit pattern has eight pulses of each polarity on eight phases} -body {
+    set pattern [rxmeasure::read_pattern [file join $root benches patterns prbs32.txt]]
+    set phases(1) {}
+    set phases(-1) {}
+    foreach pulse [dict get $pattern pulses] {
+        lassign $pulse start polarity
+        lappend phases($polarity) [expr {fmod($start, 25.0)}]
+    }
+    list [llength $phases(1)] [llength [lsort -unique $phases(1)]] \
+        [llength $phases(-1)] [llength [lsort -unique $phases(-1)]]
+} -result {8 8 8 8}
+
+file delete -force $work
+set failed $::tcltest::numTests(Failed)
+set passed $::tcltest::numTests(Passed)
+puts "$passed passed, $failed failed"
+cleanupTests
+exit [expr {$failed > 0}]
