@@ -17,6 +17,9 @@ XB1 vbn vbn 0 0 sg13_lv_nmos w=1u l=2u
 I2 vdd vbnc 2.5u
 XB2 vbnc vbnc bx 0 sg13_lv_nmos w=1u l=0.5u
 XB3 bx bx 0 0 sg13_lv_nmos w=1u l=2u
+* decoupling as in the bias block, against the DAC cascodes' kickback
+CDECN vbn 0 0.6p
+CDECC vbnc 0 0.6p
 
 * differential ramps at 20 mV/us, so one decision every 0.5 mV
 * The negative latch gets its own pair of bus nodes, which ramp from 0 to -100 mV while the

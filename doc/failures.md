@@ -32,6 +32,42 @@ drops the rail furthest at the fast corner, where the switch Vgs limit bites.
 **Code 10 ran as code 14 in the divider bench.** A DIV2 source never returned low. Fix: the
 corrected PWL.
 
+## Latch and clock generator
+
+**Negative threshold at code 8.** The DAC switch junctions on DN made it fall slower than DP,
+so INP won at zero input. Fix: DP carries a copy of the DAC's drain load.
+
+**Threshold fell with the code** (75.7 mV at code 0, 62.2 mV at code 15). With the switches on
+DN, the load on DN changed with the code and outweighed the DAC current. Fix: every bit's
+cascode drain stays on DN and the bit is switched below it, later at the cascode gate.
+
+**Off cascodes fed DN late in the evaluation.** An off bit had its cascode source lifted to
+VDD12, and once DN fell below VBNC less a threshold the cascode conducted from VDD12 into DN. The
+first copy load on DP, an off cascode with its source on VDD12, did the same on DP. Fix: an off
+bit pulls its cascode gate to VSS, and the copy on DP is a device with gate and source on VSS.
+
+**DAC current left DN low after reset.** The DAC current through the precharge device put DN
+below DP before each evaluation, by an amount that follows the PMOS strength over corners.
+Fix: a PMOS shorts DP and DN while SAMPLE is low.
+
+**Code 8 at 87 mV.** The step was about 10 mV a code with 1.5u units on the replica's 2.6 uA.
+Fix: 0.9u units, giving 44 mV at code 8 at tt.
+
+**SAMPLE 6.5 ns wide at ss_cold** with the first RC delay. Fix: a shorter resistor, later the
+starved-inverter delay.
+
+**"Timestep too small" at the end of SAMPLE pulses.** Runs stopped where the delayed clock
+switched the edge-detector XOR, after a slow ramp into a gate (the 5 ns RC read by an inverter,
+then four starved inverters in a row). Copies of the DAC load with a floating inner node, or with
+drain and source both on DP, stalled it too. Fix: each starved inverter is followed by a plain
+one so that every stage sees a sharp edge, the DAC load copies are plain off devices, and every
+receiver deck limits the time step to 0.2 ns. With these the 32-bit run at tt completed at
+0.2 ns and at 0.15 ns; at 0.25 ns and above the earlier clock generator still stopped.
+
+**Bench DAC reference collapsed.** In the latch bench the ideal 2.5 uA diode reference had no
+decoupling, and the DAC cascode gates pulled VBNC from 0.8 V to 0.33 V. Fix: the bias block
+decouples VBN and VBNC, and bench references get the same decoupling.
+
 ## Decoder
 
 **Receiver run stopped at 150 to 230 ns with "timestep too small".** The kit's tie-high cell
