@@ -12,7 +12,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 all: sim
 
 sim:
-	$(SIGNOFF) sim signoff/aparx.toml prbs --corner tt
+	$(SIGNOFF) sim signoff/aparx.toml prbs --corner tt --samples 0
 
 patterns:
 	tclsh scripts/gen_pattern.tcl benches/patterns
@@ -32,13 +32,13 @@ records: stress thresholds divider-vgs power-seq
 # R1: 21 alternating bits then two zeros at ratio 4.9, every corner
 stress:
 	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim records/records.toml stress --corner $$corner || exit 1; \
+	  $(SIGNOFF) sim records/records.toml stress --corner $$corner --samples 0 || exit 1; \
 	done
 
 # R3: code-8 thresholds at every corner
 thresholds:
 	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim signoff/aparx.toml threshold --corner $$corner || exit 1; \
+	  $(SIGNOFF) sim signoff/aparx.toml threshold --corner $$corner --samples 0 || exit 1; \
 	done
 
 # R4: largest switch gate-source voltage at ff_cold

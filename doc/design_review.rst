@@ -90,4 +90,31 @@ that made them. A run that has not been made yet says so.
 Recorded runs
 -------------
 
-RECORDS
+All figures below come from schematic runs (no layout is drawn) of the circuits as committed,
+unless a line says otherwise.
+
+R1, baseline stress (``make stress``)
+   Not made yet. The 32-bit rows at ratio 4.9 use HYSP 15 as the fix asks.
+
+R3, code-8 thresholds at every corner (``make thresholds``)
+   The threshold bench at code 8, referred to the latch input with the follower gain measured in
+   the same run, gave 44.3 mV at tt, 31.2 mV at ss_cold, 39.1 mV at ss_hot and 37.2 mV at
+   ff_cold (positive latch; the negative latch agreed within 1 mV where both ran at code 8).
+   The replica keeps the threshold from doubling with temperature, but ss_cold sits 25% under
+   tt, outside the 20% aimed at. At code 0 the thresholds are 9.6 to 10.7 mV, so about 8 mV of
+   every threshold is a systematic offset of the latch rather than DAC current.
+
+R4, switch gate-source voltage (``make divider-vgs``)
+   With a 2.2 V differential pulse at ratio 4.9 and with the pulse on the troughs of the 2 Vpp
+   tone at ratio 9.9, the largest switch Vgs was 2.82 V at ff_cold (limit 3.3 V) and 2.31 V at
+   ss_cold, with the taps 0.43 V below ground. The gate rail sat at 2.47 V and 1.97 V. The tap
+   settles to 63% in 1.4 to 2.1 ns over the corners (divider bench), slower than the 1 ns aimed
+   at, which the delay figures include.
+
+R5, power sequencing (``make power-seq``)
+   VDD33 first, then VDD12 and IBIAS, and the reverse, including the states with VDD33 alone and
+   VDD33 with IBIAS: the largest voltage across any lv device was 1.20 V at tt and 1.32 V at
+   ff_cold, which is VDD12 itself. The largest hv gate-source voltage was 1.18 V.
+
+R7, code-8 threshold at both ends of the common-mode span
+   Not made yet; listed in signoff/pending.

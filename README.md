@@ -17,7 +17,38 @@ of a 20 MHz clock. This is the first cut on transistors, simulated as schematics
 
 ## Results
 
-RESULTS
+Figures from the sign-off run `signoff run signoff/aparx.toml` of 2026-12-20 on a clean clone,
+all from schematics with estimated wire loads.
+No layout is drawn yet, so no figure is extracted, although the specification asks for extracted
+figures in several rows.
+
+| row | limit | figure | status |
+|---|---|---|---|
+| function_typical: bit errors, 32-bit pattern, ratio 4.9, tt | 0 | 0 | met |
+| power at tt, 2 Mbps | 0.8 mW | 0.265 mW | met |
+| delay, worst pulse, every corner | 100 ns | 30.0 ns at tt; not measured at ss_cold, ss_hot, ff_cold | open |
+| bit errors, ratio 4.9, every corner | 0 | 0 at tt; not measured at ss_cold, ss_hot, ff_cold | open |
+| threshold sigma, positive latch, ss_cold, 50 samples | 8 mV | 8.96 mV over the 33 samples that ran | open |
+| threshold sigma, negative latch, ss_cold, 50 samples | 8 mV | 7.48 mV over the 33 samples that ran | open |
+| yield, ratio 14.9, code 8, ss_cold, 50 samples | 48 of 50 | not measured: some of the 50 runs stop in the solver; every completed run decoded the pattern | open |
+| bit errors with the 1 MHz common-mode tone, ratio 9.9 | 0 | no figure recorded yet | open |
+| model threshold against the core | 6 mV | model not built | open |
+| decoder bench, slack and routing | 0 failures, slack 0 | SystemVerilog decoder not built | open |
+
+"Not measured" means that ngspice stopped with "timestep too small" before the end of the run,
+always where a SAMPLE pulse ends (at 9.85 us at ss_cold, 5.60 us at ss_hot and 4.33 us at
+ff_cold in the 32-bit runs). Such a run counts as a failure, and every open row is listed with
+its reason in `signoff/pending`. doc/failures.md gives what is known of the cause.
+
+The 32-bit run at tt took 767 s on one core (12.8 minutes, measured as wall-clock time with the
+other seven cores busy with single-thread runs), against the 5 minutes aimed at. The receiver
+holds about 300 PSP transistors, and each costs the same per solver iteration whether it
+switches or not. A whole sign-off run takes more than an hour on 8 cores, against the 30 to 45 minutes aimed at;
+the 50 pattern8 samples at ss_cold alone take about 40 minutes of it.
+
+![32-bit pattern at tt](doc/img/prbs_tt.png)
+
+The plot is written by `scripts/plot_prbs.py` from the table that the prbs deck leaves at tt.
 
 ## Commands
 

@@ -30,11 +30,74 @@ the kit's models, junction areas and estimated wire loads.
 | HYSP[3:0], HYSN[3:0] | in, static | 1.2 V CMOS | threshold codes of the positive and negative latch |
 | RXD | out | 1.2 V CMOS | received data, 1 after reset, drives 50 fF |
 
-Pad protection is outside this IP.
+Pad protection is outside this IP. The first-cut decoder is made of kit standard cells in SPICE.
+It has the set, clear and hold of the plan and its reset synchroniser, but not yet the internal
+flag for a sample in which both latches hit, which comes with the SystemVerilog decoder.
 
 ## Results
 
-DATASHEET_RESULTS
+### Receiver
+
+From the sign-off run of `signoff/aparx.toml` on a clean clone (2026-12-20), schematic. The
+32-bit pattern runs at ratio 4.9 with HYSP 15 and HYSN 8, the 8-bit pattern at ratio 14.9 with
+code 8 on both latches.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| bit errors, 32-bit pattern | 0 | not measured | not measured | not measured |
+| delay, worst of 16 pulses (ns) | 30.0 | not measured | not measured | not measured |
+| power at 2 Mbps (mW) | 0.265 | | | |
+
+A run marked "not measured" stopped with "timestep too small" in ngspice before the pattern
+ended (see doc/failures.md). The bench bus measured 2.19 V and -2.20 V peaks with 35.0 ns and
+129.9 ns decay in every run.
+
+![32-bit pattern at tt](img/prbs_tt.png)
+
+The plot is written by `scripts/plot_prbs.py` from the table that the prbs deck leaves at tt.
+
+### Thresholds
+
+Thresholds are referred to the latch input with the follower gain measured in the same run
+(`threshold` bench, slow ramps through the tap resistance at ratio 14.9, `--samples 0`).
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| code 8 (mV) | 44.3 | 31.2 | 39.1 | 37.2 |
+| code 0 (mV) | 10.2 | | 9.6 | 10.7 |
+| follower gain | 0.9986 | 0.9988 | 0.9983 | 0.9987 |
+
+At tt the step is about 4.3 mV a code over a systematic offset of about 8 mV. Over the 50
+fixed-seed mismatch samples at ss_cold the sigma is 8.96 mV for the positive latch and 7.48 mV
+for the negative one, taken over the 33 samples whose runs completed, against 8 mV in the
+specification.
+
+The lowest usable HYSP follows from the threshold windows of the plan (the baseline of dense
+traffic plus three sigma below, and 0.47 of the pulse peak above). With the tt step and offset,
+and the sigma measured above, HYSP 15 at ratio 4.9, HYSP 10 at ratio 9.9 and code 8 at ratio
+14.9 sit inside their windows at tt. At ss_cold the step is about 30% smaller, and HYSP 15 at
+ratio 4.9 gives about 49 mV, under the 58 mV floor that the plan worked out for the worst
+baseline; the baseline stress run that would settle this is not made yet.
+
+### Blocks
+
+| figure | tt | ss_cold | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|
+| divider ratio at DIV 0 / 15 | 4.900 / 19.91 | 4.900 / 19.90 | 4.900 / 19.85 | 4.901 / 19.96 | divider_tb |
+| string resistance (kOhm) | 65.1 | 70.7 | 71.7 | 59.1 | divider_tb |
+| high-pass corner with 50 pF (kHz) | 48.9 | 45.0 | 44.4 | 53.8 | divider_tb |
+| tap 63% settling, DIV 0 (ns) | 1.64 | 1.69 | 2.07 | 1.39 | divider_tb |
+| follower source current (uA) | 15.03 | 14.98 | 15.01 | 15.06 | bias_tb |
+| follower output common mode (V) | 0.759 | 0.873 | 0.705 | 0.761 | bias_tb |
+| DAC reference unit current (uA) | 2.63 | 2.64 | 1.40 | 3.91 | bias_tb |
+| bias power, follower currents apart (uW) | 55 | 50 | 32 | 84 | bias_tb |
+| SAMPLE width, rising / falling CLK edge (ns) | 3.75 / 4.49 | 4.10 / 5.27 | 6.57 / 6.99 | 2.43 / 3.13 | clockgen_tb |
+| clock generator power (uW) | 12.8 | 9.7 | 10.0 | 16.4 | clockgen_tb |
+
+The block benches run through `signoff sim records/NAME.toml BENCH --corner CORNER` on the
+committed cells. The SAMPLE width leaves the 3 to 6 ns of the plan at ss_hot and ff_cold. The
+follower gain is 0.998 rather than the 0.9 to 0.99 of the plan, because each follower sits in its
+own well tied to its source.
 
 ## Changes from the 180 nm SOI original
 

@@ -56,13 +56,18 @@ Fix: 0.9u units, giving 44 mV at code 8 at tt.
 **SAMPLE 6.5 ns wide at ss_cold** with the first RC delay. Fix: a shorter resistor, later the
 starved-inverter delay.
 
-**"Timestep too small" at the end of SAMPLE pulses.** Runs stopped where the delayed clock
-switched the edge-detector XOR, after a slow ramp into a gate (the 5 ns RC read by an inverter,
-then four starved inverters in a row). Copies of the DAC load with a floating inner node, or with
-drain and source both on DP, stalled it too. Fix: each starved inverter is followed by a plain
-one so that every stage sees a sharp edge, the DAC load copies are plain off devices, and every
-receiver deck limits the time step to 0.2 ns. With these the 32-bit run at tt completed at
-0.2 ns and at 0.15 ns; at 0.25 ns and above the earlier clock generator still stopped.
+**"Timestep too small" at the end of SAMPLE pulses (open).** Runs stop where the delayed
+clock switches the edge-detector XOR at the end of a SAMPLE pulse. ngspice names a quiet node
+next to an ideal source (IBIAS, RST_N, CLK, BH), and a pin capacitance on IBIAS did not help. A
+slow ramp into a gate made the stops frequent: the 5 ns RC read by an inverter, or four starved
+inverters in a row. Copies of the DAC load with a floating inner node, or with drain and source
+both on DP, stalled the solver too. Partial fix: each starved inverter is followed by a plain
+one, the DAC load copies are plain off devices, and every receiver deck limits the time step to
+0.2 ns. With these the 32-bit run at tt completes. The runs at ss_cold, ss_hot and ff_cold, and
+17 of 50 threshold samples at ss_cold, still stop, at the same instants in every sign-off run.
+`reltol=1e-4` or `trtol=1` got the failing ff_cold run through, at 1.7 to 1.9 times the CPU
+time, and the trapezoidal method also got through it and stopped in fewer threshold samples (2
+of 12 against 4 of 12). The cause is not found yet.
 
 **Bench DAC reference collapsed.** In the latch bench the ideal 2.5 uA diode reference had no
 decoupling, and the DAC cascode gates pulled VBNC from 0.8 V to 0.33 V. Fix: the bias block
