@@ -30,7 +30,8 @@ XPE DP SAMPLE DN VDD12 sg13_lv_pmos w=1u l=0.13u
 * hysteresis DAC on the INN-side integration node
 * DN is the node that must win at zero input, so INP has to overcome the DAC current.
 * Each bit is k units of 0.9u/2u under a cascode of k times 0.9u/0.5u (2.4 uA a unit at tt,
-* about 3.8 mV a code over a 9 mV systematic offset at tt).
+* about 4.3 mV a code over an 8 mV offset at tt).
+* 0.5u/0.13u gate switches and inverters: static code pins, minimum size
 * A bit is turned off at the cascode gate, which goes to VSS, so DN sees the same drains at
 * every code and an off cascode cannot conduct back into DN late in the evaluation.
 XC0 DN G0 DX0 VSS sg13_lv_nmos w=0.9u l=0.5u
