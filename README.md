@@ -31,7 +31,7 @@ figures in several rows.
 | threshold sigma, positive latch, ss_cold, 50 samples | 8 mV | 8.96 mV over the 33 samples that ran | open |
 | threshold sigma, negative latch, ss_cold, 50 samples | 8 mV | 7.48 mV over the 33 samples that ran | open |
 | yield, ratio 14.9, code 8, ss_cold, 50 samples | 48 of 50 | not measured: some of the 50 runs stop in the solver; every completed run decoded the pattern | open |
-| bit errors with the 1 MHz common-mode tone, ratio 9.9 | 0 | no figure recorded yet | open |
+| bit errors with the 1 MHz common-mode tone, ratio 9.9 | 0 | not measured at ff_cold (solver stop at 1.55 us, from `signoff sim` of cmtone at ff_cold); other corners not read | open |
 | model threshold against the core | 6 mV | model not built | open |
 | decoder bench, slack and routing | 0 failures, slack 0 | SystemVerilog decoder not built | open |
 
