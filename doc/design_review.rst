@@ -101,8 +101,9 @@ R3, code-8 thresholds at every corner (``make thresholds``)
    the same run, gave 44.3 mV at tt, 31.2 mV at ss_cold, 39.1 mV at ss_hot and 37.2 mV at
    ff_cold (positive latch; the negative latch agreed within 1 mV where both ran at code 8).
    The replica keeps the threshold from doubling with temperature, but ss_cold sits 25% under
-   tt, outside the 20% aimed at. At code 0 the thresholds are 9.6 to 10.7 mV, so about 8 mV of
-   every threshold is a systematic offset of the latch rather than DAC current.
+   tt, outside the 20% aimed at. The same bench with the negative latch at code 0 (a variant that
+   is not committed) gave 10.8 mV at tt, 9.6 mV at ss_hot and 10.7 mV at ff_cold for code 0, so
+   about 9 mV of every threshold is a systematic offset of the latch rather than DAC current.
 
 R4, switch gate-source voltage (``make divider-vgs``)
    With a 2.2 V differential pulse at ratio 4.9 and with the pulse on the troughs of the 2 Vpp

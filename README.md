@@ -17,8 +17,9 @@ of a 20 MHz clock. This is the first cut on transistors, simulated as schematics
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/aparx.toml` of 2026-12-20 on a clean clone,
-all from schematics with estimated wire loads.
+Figures from the sign-off run `signoff run signoff/aparx.toml` of 2026-12-20 on a clean clone
+of the circuits as committed, read from its run folders, all from schematics with estimated wire
+loads. That run had not reached its verdict when the table was written.
 No layout is drawn yet, so no figure is extracted, although the specification asks for extracted
 figures in several rows.
 
@@ -40,7 +41,7 @@ always where a SAMPLE pulse ends (at 9.85 us at ss_cold, 5.60 us at ss_hot and 4
 ff_cold in the 32-bit runs). Such a run counts as a failure, and every open row is listed with
 its reason in `signoff/pending`. doc/failures.md gives what is known of the cause.
 
-The 32-bit run at tt took 767 s on one core (12.8 minutes, measured as wall-clock time with the
+A run of the prbs deck at tt took 767 s on one core (12.8 minutes, measured as wall-clock time with the
 other seven cores busy with single-thread runs), against the 5 minutes aimed at. The receiver
 holds about 300 PSP transistors, and each costs the same per solver iteration whether it
 switches or not. A whole sign-off run takes more than an hour on 8 cores, against the 30 to 45 minutes aimed at;

@@ -64,10 +64,14 @@ Thresholds are referred to the latch input with the follower gain measured in th
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | code 8 (mV) | 44.3 | 31.2 | 39.1 | 37.2 |
-| code 0 (mV) | 10.2 | | 9.6 | 10.7 |
+| code 0 (mV) | 10.8 | | 9.6 | 10.7 |
 | follower gain | 0.9986 | 0.9988 | 0.9983 | 0.9987 |
 
-At tt the step is about 4.3 mV a code over a systematic offset of about 8 mV. Over the 50
+The code-0 figures come from the same bench with HYSN set to 0 on its XCORE line, a variant
+that is not committed; the negative latch ran at code 0 there. In that run the positive latch
+gave 39.9 mV at code 8 at tt, 4.4 mV under the committed bench, so the two latches move each
+other's threshold by a few mV through the shared followers. At tt the step is therefore 3.6 to
+4.3 mV a code over a systematic offset of about 9 mV. Over the 50
 fixed-seed mismatch samples at ss_cold the sigma is 8.96 mV for the positive latch and 7.48 mV
 for the negative one, taken over the 33 samples whose runs completed, against 8 mV in the
 specification.
