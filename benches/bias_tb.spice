@@ -39,7 +39,6 @@ XLP DP GP TAIL 0 sg13_lv_nmos w=8u l=0.5u ng=4
 XLN DN GN TAIL 0 sg13_lv_nmos w=8u l=0.5u ng=4
 XLT TAIL VDD12 0 0 sg13_lv_nmos w=4u l=0.13u
 
-.option method=gear reltol=1e-4
 .tran 0.05n 400n
 
 .control

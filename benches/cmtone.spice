@@ -15,8 +15,7 @@ Aparx receiver, 32-bit pattern at ratio 9.9 with a 2 Vpp 1 MHz common-mode tone
 * on every bit edge, so pulses of both polarities meet both peaks in one run.
 VCM cm 0 SIN(0 1 1MEG 0 0 {90 - 360 * 1e6 * tfirst})
 
-.option method=gear
-.tran 0.2n {tstop} 0 0.2n
+.tran 0.1n {tstop} 0 20n
 
 .control
 set num_threads=1
@@ -24,6 +23,7 @@ set wr_singlescale
 set wr_vecnames
 save bh bl rxd
 run
+rusage all
 let vbus = v(bh) - v(bl)
 let rxd = v(rxd)
 wrdata rx.dat vbus rxd

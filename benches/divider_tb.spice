@@ -1,7 +1,6 @@
 Aparx divider: ratio per code, string resistance and tap settling
 
 .include cells/divider.spice
-.option method=gear reltol=1e-4
 
 * supplies
 VDD33 VDD33 0 {vdd33}

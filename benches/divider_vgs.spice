@@ -1,7 +1,6 @@
 Aparx divider: switch gate-source voltage at ff_cold (review R4)
 
 .include cells/divider.spice
-.option method=gear reltol=1e-4
 
 * supplies
 VDD33 VDD33 0 {vdd33}

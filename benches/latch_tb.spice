@@ -1,7 +1,6 @@
 Aparx latch testbench: thresholds at code 8, step per code and decision delay
 
 .param vcm=0.75
-.option method=gear reltol=1e-4 trtol=1
 
 VDD vdd 0 {vdd}
 

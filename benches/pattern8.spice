@@ -12,8 +12,7 @@ Aparx receiver, 8-bit pattern at ratio 14.9, code 8 on both latches
 .param hn0=0 hn1=0 hn2=0 hn3=1
 VCM cm 0 0
 
-.option method=gear
-.tran 0.2n {tstop} 0 0.2n
+.tran 0.1n {tstop} 0 20n
 
 .control
 set num_threads=1
@@ -21,6 +20,7 @@ set wr_singlescale
 set wr_vecnames
 save bh bl rxd xdut.outp xdut.outn xdut.sample
 run
+rusage all
 let vbus = v(bh) - v(bl)
 let rxd = v(rxd)
 let vlatch = v(xdut.outp) - v(xdut.outn)

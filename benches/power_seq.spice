@@ -14,7 +14,6 @@ RTL INL 0 5k
 CLP OUTP 0 60f
 CLN OUTN 0 60f
 
-.option method=gear reltol=1e-4
 .tran 10n 24u
 
 .control

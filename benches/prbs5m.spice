@@ -12,8 +12,7 @@ Aparx receiver, 32-bit pattern at 5 Mbps, ratio 4.9
 .param hn0=0 hn1=0 hn2=0 hn3=1
 VCM cm 0 0
 
-.option method=gear
-.tran 0.2n {tstop} 0 0.2n
+.tran 0.1n {tstop} 0 20n
 
 .control
 set num_threads=1
@@ -21,6 +20,7 @@ set wr_singlescale
 set wr_vecnames
 save bh bl rxd vdd33 vdd12 ibias vsup33#branch vsup12#branch vibm#branch
 run
+rusage all
 let vbus = v(bh) - v(bl)
 let rxd = v(rxd)
 let vdd33 = v(vdd33)

@@ -8,8 +8,8 @@ VCLK clk_src 0 PULSE(0 {vdd} -0.1n 0.2n 0.2n 24.8n 50n)
 RCLK clk_src clk 100
 
 * differential ramp around the tap level, through the tap resistance at ratio 14.9:
-* 0 to +90 mV from 0.5 to 3.5 us, then 0 to -90 mV from 4 to 7 us (0.75 mV per decision)
-VRAMP ramp 0 PWL(0 0 0.5u 0 3.5u 0.09 3.8u 0 4u 0 7u -0.09 7.3u 0)
+* 0 to +90 mV from 0.2 to 1.2 us, then 0 to -90 mV from 1.3 to 2.3 us (2.25 mV per decision)
+VRAMP ramp 0 PWL(0 0 0.2u 0 1.2u 0.09 1.25u 0 1.3u 0 2.3u -0.09)
 BTAPH taph_src 0 V = v(ramp) / 2
 BTAPL tapl_src 0 V = -v(ramp) / 2
 RTAPH taph_src taph 4.1k
@@ -28,8 +28,7 @@ CSTROBE strobe 0 20f
 CHITP hitp 0 12f
 CHITN hitn 0 12f
 
-.option method=gear
-.tran 0.2n 7.4u 0 0.2n
+.tran 0.1n 2.3u 0 20n
 
 .control
 set num_threads=1
@@ -37,6 +36,7 @@ set wr_singlescale
 set wr_vecnames
 save taph tapl outp outn sample hitp hitn
 run
+rusage all
 let vin = v(taph) - v(tapl)
 let vout = v(outp) - v(outn)
 let sample = v(sample)

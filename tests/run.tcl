@@ -201,6 +201,28 @@ test threshold-2 {a missing table fails the thresholds} -body {
     lindex [run_script threshold_figures.tcl [file join $work nothing.dat] 1e-6 11e-6 12e-6 22e-6] 0
 } -result 1
 
+# CPU account
+
+test cpu-1 {iterations and CPU seconds per simulated microsecond, samples of a corner together} -body {
+    lassign [run_script cpu_account.tcl [file join $cases cpu_runs]] code output
+    list $code [regexp -line {^prbs +tt +1 +2.00 +10000 +40.0 +20.00$} $output] \
+        [regexp -line {^threshold +ss_cold +2 +1.00 +4000 +12.0 +12.00$} $output] \
+        [regexp -line {^ngspice CPU, all runs: 0.9 minutes$} $output]
+} -result {0 1 1 1}
+
+test cpu-2 {a log without rusage lines fails} -body {
+    lassign [run_script cpu_account.tcl [file join $cases cpu_no_usage]] code output
+    list $code [string match {*no 'Transient iterations' line*} $output]
+} -result {1 1}
+
+test cpu-3 {a garbled iteration count fails} -body {
+    lindex [run_script cpu_account.tcl [file join $cases cpu_garbled]] 0
+} -result 1
+
+test cpu-4 {a missing folder fails} -body {
+    lindex [run_script cpu_account.tcl [file join $work nothing]] 0
+} -result 1
+
 # generated patterns
 
 test pattern-1 {the committed patterns are those the generator writes} -body {
