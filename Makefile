@@ -2,12 +2,13 @@
 #   make          the receiver on the 32-bit pattern at the typical corner
 #   make test     measurement tests, then signoff run on every configuration in signoff/
 #   make records  the recorded runs of the design review (doc/design_review.rst)
+#   make cpu      iterations and CPU seconds per simulated microsecond of the last sign-off run
 
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold
 
-.PHONY: all sim patterns test unit signoff records stress thresholds divider-vgs power-seq clean
+.PHONY: all sim patterns test unit signoff cpu records stress thresholds divider-vgs power-seq clean
 
 all: sim
 
@@ -26,6 +27,9 @@ signoff:
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+cpu:
+	tclsh scripts/cpu_account.tcl build/signoff/aparx/spec
 
 records: stress thresholds divider-vgs power-seq
 
