@@ -86,18 +86,57 @@ that made them. A run that has not been made yet says so.
        of the latch input range, the model uses the instantaneous common mode, and one failing
        tone amplitude is checked against transistors.
      - not built yet; listed in signoff/pending (model)
+   * - F1
+     - Threshold sigma 8.96 mV (positive latch, 33 of 50 samples at ss_cold) against 8 mV. The
+       4u/0.13u tail at full VDD12 lets the pair integrate with a gain of about 1.5, so the small
+       regeneration NMOS add about 7 mV.
+     - serious
+     - A current-defined tail mirrored from the replica's reference, 4u/0.5u regeneration NMOS
+       and a wider input pair. Not made yet.
+     - rows threshold_sigma_pos and threshold_sigma_neg; sensitivity run (one device pair's offset
+       at a time), not made yet
+   * - F2
+     - The step per code does not track over the corners (2.45 mV at ss_cold, 4.19 mV at tt),
+       and HYSP 15 reaches only 48 mV at ss_cold against a 41 to 47 mV baseline at ratio 4.9.
+     - serious
+     - Current-defined integration and a wider code range. Not made yet.
+     - recorded runs R1 and R3; rows bit_errors_ratio_4p9, cm_tone_ratio_9p9, yield_ratio_14p9
+   * - F3
+     - The two latches kick each other through the shared followers (8 mV on the neighbour's
+       threshold at ss_cold).
+     - serious
+     - Kickback dummies or a follower pair per latch. Not made yet.
+     - recorded run of each latch alone and beside its neighbour, not made yet; row
+       model_threshold
+   * - F4
+     - Transient runs stop with "timestep too small" at every corner, and the starved delay
+       stages of the clock generator overshoot both rails by 0.5 to 0.7 V.
+     - serious
+     - One solver option set in the configuration (``method=gear cshunt=1e-16``) and a 20 ns
+       step limit in every deck. The circuit cause is narrowed to the clock generator, but no
+       clock generator tried so far runs clean; see below and doc/failures.md.
+     - every row at every corner; ``clockgen_tb`` at every corner; the batches below
+   * - F5
+     - CPU time: a 32-bit run took 767 s of one core and CI 77 minutes.
+     - serious
+     - A 20 ns step limit, a 2.3 us threshold bench (7.4 us before) and a CPU account from
+       ``make cpu`` in the README.
+     - the CPU account of the sign-off run in the README
 
 Recorded runs
 -------------
 
 All figures below come from schematic runs (no layout is drawn) of the circuits as committed,
-unless a line says otherwise.
+unless a line says otherwise. Runs R3 to R5 were made before the solver options moved into the
+configuration, with each bench's own options, and have not been rerun since.
 
 R1, baseline stress (``make stress``)
    Not made yet. The 32-bit rows at ratio 4.9 use HYSP 15 as the fix asks.
 
 R3, code-8 thresholds at every corner (``make thresholds``)
-   The threshold bench at code 8, referred to the latch input with the follower gain measured in
+   These figures come from the earlier 7.4 us threshold bench (0.75 mV a decision, method=gear,
+   0.2 ns step limit) and have not been rerun on the 2.3 us bench. The threshold bench at code 8,
+   referred to the latch input with the follower gain measured in
    the same run, gave 44.3 mV at tt, 31.2 mV at ss_cold, 39.1 mV at ss_hot and 37.2 mV at
    ff_cold (positive latch; the negative latch agreed within 1 mV where both ran at code 8).
    The replica keeps the threshold from doubling with temperature, but ss_cold sits 25% under
@@ -119,3 +158,16 @@ R5, power sequencing (``make power-seq``)
 
 R7, code-8 threshold at both ends of the common-mode span
    Not made yet; listed in signoff/pending.
+
+F4, clock generator bench (``signoff sim records/latch.toml clockgen_tb --corner CORNER``)
+   With the committed clock generator and ``method=gear cshunt=1e-16``: SAMPLE 3.74 and 4.44 ns
+   at tt (rising and falling CLK edge), 4.12 and 5.30 ns at ss_cold, 6.57 and 7.00 ns at ss_hot,
+   2.43 and 3.09 ns at ff_cold, against 3 to 6 ns. The starved stage outputs reach 0.52 to
+   0.69 V below VSS and 0.50 to 0.65 V above VDD12 (DLY1 the worst at every corner). The slowest
+   inner edge is 0.78 to 1.61 ns. No run of this bench stopped.
+
+F4, stops counted on the threshold bench at ss_cold (fixed seeds)
+   The batches behind doc/failures.md ran outside the configuration, on the decks that signoff
+   writes, with only the option line or the clock generator changed. The committed clock
+   generator stopped in 3 of 16 samples, an ideal SAMPLE source in none of 16, and every other
+   clock generator tried more often. ``reltol=1e-4`` completed all 16 at twice the iterations.

@@ -5,7 +5,7 @@ microcontroller. Each wire reaches the IP through a 50 pF off-chip capacitor and
 string to ground, which sets a 49 kHz high-pass corner and holds the pads at 0 V. A binary tree
 of hv NMOS switches picks the tap for the ratio k = 4.9 + DIV, and an hv PMOS follower on each
 tap lifts the signal by one |Vgs| into the latch input range. Two StrongArm latches evaluate on a
-3 to 6 ns SAMPLE pulse made at both edges of the 20 MHz clock, so every pulse is looked at every
+SAMPLE pulse of 2.4 to 7.0 ns made at both edges of the 20 MHz clock, so every pulse is looked at every
 25 ns. Each latch sinks (HYS + 0.5) DAC units from its INN-side integration node, so its input
 must exceed that threshold before it reports a hit. The DAC unit current is mirrored from a
 replica of the latch input device biased at the latch common mode, which keeps I/gm, and so the
@@ -95,11 +95,15 @@ baseline; the baseline stress run that would settle this is not made yet.
 | follower output common mode (V) | 0.759 | 0.873 | 0.705 | 0.761 | bias_tb |
 | DAC reference unit current (uA) | 2.63 | 2.64 | 1.40 | 3.91 | bias_tb |
 | bias power, follower currents apart (uW) | 55 | 50 | 32 | 84 | bias_tb |
-| SAMPLE width, rising / falling CLK edge (ns) | 3.75 / 4.49 | 4.10 / 5.27 | 6.57 / 6.99 | 2.43 / 3.13 | clockgen_tb |
-| clock generator power (uW) | 12.8 | 9.7 | 10.0 | 16.4 | clockgen_tb |
+| SAMPLE width, rising / falling CLK edge (ns) | 3.74 / 4.44 | 4.12 / 5.30 | 6.57 / 7.00 | 2.43 / 3.09 | clockgen_tb |
+| delay stage outputs below VSS / above VDD12 (mV) | 627 / 582 | 522 / 496 | 548 / 523 | 692 / 649 | clockgen_tb |
+| clock generator power (uW) | 12.4 | 9.3 | 9.7 | 16.1 | clockgen_tb |
 
 The block benches run through `signoff sim records/NAME.toml BENCH --corner CORNER` on the
-committed cells. The SAMPLE width leaves the 3 to 6 ns of the plan at ss_hot and ff_cold. The
+committed cells, with the configuration's solver options (`method=gear cshunt=1e-16`) for the
+clock generator rows and each bench's own earlier options for the others. The SAMPLE width
+leaves the 3 to 6 ns of the plan at ss_hot and ff_cold, and the starved delay stages overshoot
+both rails by 0.5 to 0.7 V, which the clock generator must lose. The
 follower gain is 0.998 rather than the 0.9 to 0.99 of the plan, because each follower sits in its
 own well tied to its source.
 

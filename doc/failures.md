@@ -65,9 +65,51 @@ both on DP, stalled the solver too. Partial fix: each starved inverter is follow
 one, the DAC load copies are plain off devices, and every receiver deck limits the time step to
 0.2 ns. With these the 32-bit run at tt completes. The runs at ss_cold, ss_hot and ff_cold, and
 17 of 50 threshold samples at ss_cold, still stop, at the same instants in every sign-off run.
-`reltol=1e-4` or `trtol=1` got the failing ff_cold run through, at 1.7 to 1.9 times the CPU
-time, and the trapezoidal method also got through it and stopped in fewer threshold samples (2
-of 12 against 4 of 12). The cause is not found yet.
+
+The later investigation below used the 2.3 us threshold bench at ss_cold with its fixed seeds,
+in batches of 8 or 16 samples, and counted the samples that stop. One stop was taken apart
+node by node. Sample 40 stops at 54.2 ns with the starved stage output DLY4 kicked to 1.45 V,
+0.37 V above VDD12, as SH3 rises. The clock generator bench shows the same kick on every
+starved stage at every corner (DLY1 from -0.69 to 1.97 V at ff_cold), because the long-channel
+devices couple their input edge through their gate-drain capacitance into a node of a few fF.
+The kick is a fault of its own, but it is not the whole cause of the stops.
+
+- The receiver core and bias with an ideal SAMPLE source (0.1 ns edges through 50 ohm) did not
+  stop in 16 of 16 samples and took 21,800 Newton iterations a sample. The same source behind a
+  kit buf_4 did not stop either (8 of 8). Adding the three STROBE inverters gave 1 stop in 8.
+- Every clock generator tried stops. Four starved stages and the kit XOR (the committed cut): 3
+  stops in 16, 46,300 iterations. Four rppd and cap_cmim RC stages sensed by inverters, with a
+  pass-gate edge detector: 32 in 50, 45,600 iterations. The same stages with a feedback
+  capacitor that snaps each ramp: 2 in 7, 75,700 iterations, the stops at a snap. A chain of 40
+  kit inverters: 9 of the 12 samples that ran to an end. Six kit delay cells: the operating point ends in NaN in 15 of 16
+  samples, and a chain of inverters needs node sets to find one.
+- In the clock generator bench at ff_cold one stop (88.15 ns) came back at the same instant with
+  KLU, with the truncation-error test switched off (trtol=1e6) and with ideal R and C in place of
+  rppd and cap_cmim. It is a Newton failure, and the step then falls to its minimum without
+  recovering. ngspice's node damping (`nodedamping`) did not help (4 stops in 8).
+- Only `reltol=1e-4` completed every sample (16 of 16), at 91,000 iterations a sample, twice the
+  default. `trtol=1` alone left 2 stops in 8, tighter vntol and abstol alone 4 in 8, reltol=3e-4
+  5 in 9, backward Euler 1 in 2 at 117,000 iterations. The first 2 us of the 32-bit run at tt had not finished
+  after 10 minutes of one core with reltol=1e-4 (on a loaded machine), so that setting does not
+  fit CI.
+
+Options that are not used, and why. The trapezoidal method with cshunt=1e-16 stopped as often
+(15 in 50 with the committed clock generator) and moved thresholds of single samples by up to
+14 mV against reltol=1e-4 (sample 2 at ss_cold: 15.5 mV against 29.3 mV), while gear at the
+default tolerances stayed within one 2.25 mV ramp step of it. trap with xmu=0.4 moved the tt
+threshold from 45.0 to 39.0 mV, cshunt=1e-15 to 41.5 and 39.5 mV, trtol=20 and reltol=3e-3 to
+33.7 mV. The configuration therefore sets `method=gear cshunt=1e-16`, with a 20 ns maximum step
+in every deck.
+
+**RC delay stages with a resistor on the sensing inverter.** An rppd that hung on the output of
+the inverter that senses the ramp moved its threshold at ss_cold, so the ramps ran 0.18 V past
+the rails and SAMPLE reached 6.3 ns. Fix: each resistor is driven by a second inverter, so the
+sensing inverter carries one gate only. The RC clock generator was not kept, because it stopped
+more often than the committed one (above).
+
+**Clock generator bench read the wrong supply.** A `.csparam` named `vdd` shadowed the node
+`vdd`, so `0.5*vdd` took the whole node waveform and every measure failed. Fix: the parameter is
+named `supply`.
 
 **Bench DAC reference collapsed.** In the latch bench the ideal 2.5 uA diode reference had no
 decoupling, and the DAC cascode gates pulled VBNC from 0.8 V to 0.33 V. Fix: the bias block
