@@ -56,7 +56,8 @@ that made them. A run that has not been made yet says so.
      - minor
      - The DAC sinks from the INN-side integration node.
      - threshold bench (vth_pos_mv and vth_neg_mv positive); planted fault
-       ``tests/faults/dac_on_inp_side.patch`` must fail row function_typical
+       ``tests/faults/dac_on_inp_side.patch`` must fail row function_typical; a listed miss so far,
+       because the receiver still decodes with it (doc/failures.md)
    * - R7
      - The 1 MHz tone moves the latch common mode by 91 mV either way, and the code-8 threshold
        was planned at the nominal common mode only.

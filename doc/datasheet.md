@@ -47,19 +47,24 @@ code 8 on both latches.
 | bit errors, 32-bit pattern | 0 | not measured | not measured | not measured |
 | delay, worst of 16 pulses (ns) | 30.0 | not measured | not measured | not measured |
 | power at 2 Mbps (mW) | 0.265 | | | |
+| bit errors, 32-bit pattern at 5 Mbps | not measured | 0 | 0 | not measured |
+| 8-bit pattern at ratio 14.9, 50 mismatch samples | | 20 of 20 completed runs error-free, 30 not measured | | |
 
 A run marked "not measured" stopped with "timestep too small" in ngspice before the pattern
-ended (see doc/failures.md). The bench bus measured 2.19 V and -2.20 V peaks with 35.0 ns and
-129.9 ns decay in every run.
+ended (see doc/failures.md). The runs with the common-mode tone stopped at every corner. The
+bench bus measured 2.20 V and -2.20 V peaks with 35.0 ns and 129.9 ns decay at tt.
 
 ![32-bit pattern at tt](img/prbs_tt.png)
 
-The plot is written by `scripts/plot_prbs.py` from the table that the prbs deck leaves at tt.
+The plot is written by `scripts/plot_prbs.py` from the table that the prbs deck left at tt in the
+sign-off run above.
 
 ### Thresholds
 
 Thresholds are referred to the latch input with the follower gain measured in the same run
-(`threshold` bench, slow ramps through the tap resistance at ratio 14.9, `--samples 0`).
+(`threshold` bench, slow ramps through the tap resistance at ratio 14.9, `--samples 0`). The table
+comes from the earlier 7.4 us form of the bench (0.75 mV a decision), before the solver options
+moved into the configuration, and has not been rerun.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -71,10 +76,11 @@ The code-0 figures come from the same bench with HYSN set to 0 on its XCORE line
 that is not committed; the negative latch ran at code 0 there. In that run the positive latch
 gave 39.9 mV at code 8 at tt, 4.4 mV under the committed bench, so the two latches move each
 other's threshold by a few mV through the shared followers. At tt the step is therefore 3.6 to
-4.3 mV a code over a systematic offset of about 9 mV. Over the 50
-fixed-seed mismatch samples at ss_cold the sigma is 8.96 mV for the positive latch and 7.48 mV
-for the negative one, taken over the 33 samples whose runs completed, against 8 mV in the
-specification.
+4.3 mV a code over a systematic offset of about 9 mV. Over the 50 fixed-seed mismatch samples
+at ss_cold of the sign-off run above (2.3 us bench, 2.25 mV a decision), the sigma is 8.19 mV
+for the positive latch and 8.28 mV for the negative one, taken over the 43 samples whose runs
+completed, against 8 mV in the specification. The mean thresholds at code 8 over those samples
+are 33.2 and 34.5 mV.
 
 The lowest usable HYSP follows from the threshold windows of the plan (the baseline of dense
 traffic plus three sigma below, and 0.47 of the pulse peak above). With the tt step and offset,

@@ -93,6 +93,17 @@ The kick is a fault of its own, but it is not the whole cause of the stops.
   after 10 minutes of one core with reltol=1e-4 (on a loaded machine), so that setting does not
   fit CI.
 
+The sign-off run of 2026-12-20 (clean clone, `.ci/run`) stopped in 46 of its 113 runs. Each
+stop falls at one of two instants. 29 fall where SAMPLE ends, at the SAMPLE width after a CLK
+edge (4.1 to 4.6 ns after a rising edge and 5.1 to 5.7 ns after a falling one at ss_cold, 2.5
+and 3.2 ns at ff_cold, 7.3 ns at ss_hot), where the delayed clock switches the XOR, and 2 fall
+1.1 to 1.4 ns after an edge (8-bit pattern samples 38 and 48). The other 15 fall exactly at the start of a rising CLK edge, the
+bench source's breakpoint at a multiple of 50 ns less 0.1 ns, after a quiet stretch in which
+the 20 ns step limit lets the step grow. Three of those (prbs5m at tt, cmtone at ss_hot,
+threshold sample 28) ran through their stop with a 2 ns step limit instead of 20 ns, which cost
+3% more iterations on the first 1.5 us of the 32-bit run. That change is not made yet, because
+it needs a whole sign-off run to show which rows it moves.
+
 Options that are not used, and why. The trapezoidal method with cshunt=1e-16 stopped as often
 (15 in 50 with the committed clock generator) and moved thresholds of single samples by up to
 14 mV against reltol=1e-4 (sample 2 at ss_cold: 15.5 mV against 29.3 mV), while gear at the
@@ -151,3 +162,13 @@ a pair sharing the full tail, stepped to +5 mV and then -5 mV.
 **Bench measures failed on their second pass.** `.meas ... param=` lines ran twice and failed the
 second time. Fix: the figures are computed in `.control` and a failed measure ends the run with
 an error.
+
+## Planted faults
+
+**The DAC-side fault is not caught (open).** With the DAC moved to the INP-side node of both
+latches (tests/faults/dac_on_inp_side.patch), the 32-bit run at tt completed in the sign-off run
+of 2026-12-20 with 0 bit errors and a 30.0 ns delay, the same figures as the receiver itself, so
+row function_typical does not fail. The earlier run of this fault had stopped at 0.78 us, which
+hid this. The likely cause is that DN loses the DAC's drain capacitance and DP keeps the load
+copy as well, so DN still falls first and the threshold keeps its sign. That has not been
+measured yet; the threshold bench with the patch applied would show it.
