@@ -144,6 +144,9 @@ R3, code-8 thresholds at every corner (``make thresholds``)
    tt, outside the 20% aimed at. The same bench with the negative latch at code 0 (a variant that
    is not committed) gave 10.8 mV at tt, 9.6 mV at ss_hot and 10.7 mV at ff_cold for code 0, so
    about 9 mV of every threshold is a systematic offset of the latch rather than DAC current.
+   On the 2.3 us bench with the configuration's options, tt gave 44.89 mV for both latches
+   (``signoff sim signoff/aparx.toml threshold --corner tt --samples 0``); the other corners have
+   not been rerun there.
 
 R4, switch gate-source voltage (``make divider-vgs``)
    With a 2.2 V differential pulse at ratio 4.9 and with the pulse on the troughs of the 2 Vpp

@@ -169,6 +169,10 @@ an error.
 latches (tests/faults/dac_on_inp_side.patch), the 32-bit run at tt completed in the sign-off run
 of 2026-12-20 with 0 bit errors and a 30.0 ns delay, the same figures as the receiver itself, so
 row function_typical does not fail. The earlier run of this fault had stopped at 0.78 us, which
-hid this. The likely cause is that DN loses the DAC's drain capacitance and DP keeps the load
-copy as well, so DN still falls first and the threshold keeps its sign. That has not been
-measured yet; the threshold bench with the patch applied would show it.
+hid this. The threshold bench at tt with the patch applied (`signoff sim signoff/aparx.toml
+threshold --corner tt --samples 0` on a patched copy) fails because the positive latch already
+reports a hit before its ramp starts, so the bug does turn the threshold negative as intended.
+The receiver still decodes because the decoder holds RXD when both latches hit, which they now
+do between pulses, and each pulse still makes exactly one latch hit. This fault therefore cannot
+fail row function_typical. A row on the thresholds would catch it, but those rows fail already,
+and a fault must turn a passing item into a failing one.
