@@ -101,8 +101,11 @@ and 3.2 ns at ff_cold, 7.3 ns at ss_hot), where the delayed clock switches the X
 bench source's breakpoint at a multiple of 50 ns less 0.1 ns, after a quiet stretch in which
 the 20 ns step limit lets the step grow. Three of those (prbs5m at tt, cmtone at ss_hot,
 threshold sample 28) ran through their stop with a 2 ns step limit instead of 20 ns, which cost
-3% more iterations on the first 1.5 us of the 32-bit run. That change is not made yet, because
-it needs a whole sign-off run to show which rows it moves.
+3% more iterations on the first 1.5 us of the 32-bit run. The threshold bench at ss_cold with a
+2 ns limit (`signoff sim` on a copy with that deck edited) stopped in 3 of 50 samples instead of
+7, all three where SAMPLE ends, at the same 43,300 iterations a sample, and gave a sigma of 8.58
+and 8.14 mV over the 47 that completed. That change is not made yet, because it needs a whole
+sign-off run to show which rows it moves.
 
 Options that are not used, and why. The trapezoidal method with cshunt=1e-16 stopped as often
 (15 in 50 with the committed clock generator) and moved thresholds of single samples by up to
