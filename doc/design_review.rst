@@ -174,4 +174,4 @@ F4, stops counted on the threshold bench at ss_cold (fixed seeds)
    The batches behind doc/failures.md ran outside the configuration, on the decks that signoff
    writes, with only the option line or the clock generator changed. The committed clock
    generator stopped in 3 of 16 samples, an ideal SAMPLE source in none of 16, and every other
-   clock generator tried more often. ``reltol=1e-4`` completed all 16 at twice the iterations.
+   clock generator tried at a higher rate. ``reltol=1e-4`` completed all 16 at twice the iterations.

@@ -18,8 +18,8 @@ options of every deck (`method=gear cshunt=1e-16`) are set once, in signoff/apar
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/aparx.toml` of 2026-12-20 in a clean clone
-of the circuits as committed (`.ci/run`), read from its run folders. Every figure is from
+Figures from the sign-off run `signoff run signoff/aparx.toml` of 2026-12-20, made by `.ci/run`
+in a clean clone of commit 2fa95d9 and read from its run folders. Every figure is from
 schematics with estimated wire loads. No layout is drawn yet, so no figure is extracted,
 although the specification asks for extracted figures in several rows.
 
@@ -44,7 +44,8 @@ clock generator, and none of the clock generators tried so far runs clean.
 
 ![32-bit pattern at tt](doc/img/prbs_tt.png)
 
-The plot is written by `scripts/plot_prbs.py` from the table that the prbs deck left at tt in that run.
+The plot is written by `scripts/plot_prbs.py` from the table that the prbs deck left at tt in
+that run.
 
 ## CPU account
 

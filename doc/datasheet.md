@@ -38,7 +38,8 @@ flag for a sample in which both latches hit, which comes with the SystemVerilog 
 
 ### Receiver
 
-From the sign-off run of `signoff/aparx.toml` on a clean clone (2026-12-20), schematic. The
+From the sign-off run of `signoff/aparx.toml` made by `.ci/run` in a clean clone of commit
+2fa95d9 (2026-12-20), schematic. The
 32-bit pattern runs at ratio 4.9 with HYSP 15 and HYSN 8, the 8-bit pattern at ratio 14.9 with
 code 8 on both latches.
 

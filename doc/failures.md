@@ -81,24 +81,24 @@ The kick is a fault of its own, but it is not the whole cause of the stops.
   stops in 16, 46,300 iterations. Four rppd and cap_cmim RC stages sensed by inverters, with a
   pass-gate edge detector: 32 in 50, 45,600 iterations. The same stages with a feedback
   capacitor that snaps each ramp: 2 in 7, 75,700 iterations, the stops at a snap. A chain of 40
-  kit inverters: 9 of the 12 samples that ran to an end. Six kit delay cells: the operating point ends in NaN in 15 of 16
-  samples, and a chain of inverters needs node sets to find one.
+  kit inverters: 9 of the 12 samples that ran to an end. Six kit delay cells: the operating
+  point ends in NaN in 15 of 16 samples, and a chain of inverters needs node sets to find one.
 - In the clock generator bench at ff_cold one stop (88.15 ns) came back at the same instant with
   KLU, with the truncation-error test switched off (trtol=1e6) and with ideal R and C in place of
   rppd and cap_cmim. It is a Newton failure, and the step then falls to its minimum without
   recovering. ngspice's node damping (`nodedamping`) did not help (4 stops in 8).
 - Only `reltol=1e-4` completed every sample (16 of 16), at 91,000 iterations a sample, twice the
   default. `trtol=1` alone left 2 stops in 8, tighter vntol and abstol alone 4 in 8, reltol=3e-4
-  5 in 9, backward Euler 1 in 2 at 117,000 iterations. The first 2 us of the 32-bit run at tt had not finished
-  after 10 minutes of one core with reltol=1e-4 (on a loaded machine), so that setting does not
-  fit CI.
+  5 in 9, backward Euler 1 in 2 at 117,000 iterations. The first 2 us of the 32-bit run at tt had not
+  finished after 10 minutes of one core with reltol=1e-4 (on a loaded machine), so that setting
+  does not fit CI.
 
-The sign-off run of 2026-12-20 (clean clone, `.ci/run`) stopped in 46 of its 113 runs. Each
+The sign-off run of 2026-12-20 (`.ci/run` in a clean clone of commit 2fa95d9) stopped in 46 of its 113 runs. Each
 stop falls at one of two instants. 29 fall where SAMPLE ends, at the SAMPLE width after a CLK
 edge (4.1 to 4.6 ns after a rising edge and 5.1 to 5.7 ns after a falling one at ss_cold, 2.5
 and 3.2 ns at ff_cold, 7.3 ns at ss_hot), where the delayed clock switches the XOR, and 2 fall
-1.1 to 1.4 ns after an edge (8-bit pattern samples 38 and 48). The other 15 fall exactly at the start of a rising CLK edge, the
-bench source's breakpoint at a multiple of 50 ns less 0.1 ns, after a quiet stretch in which
+1.1 to 1.4 ns after an edge (8-bit pattern samples 38 and 48). The other 15 fall exactly at
+the start of a rising CLK edge, the bench source's breakpoint at a multiple of 50 ns less 0.1 ns, after a quiet stretch in which
 the 20 ns step limit lets the step grow. Three of those (prbs5m at tt, cmtone at ss_hot,
 threshold sample 28) ran through their stop with a 2 ns step limit instead of 20 ns, which cost
 3% more iterations on the first 1.5 us of the 32-bit run. The threshold bench at ss_cold with a
@@ -107,8 +107,8 @@ threshold sample 28) ran through their stop with a 2 ns step limit instead of 20
 and 8.14 mV over the 47 that completed. That change is not made yet, because it needs a whole
 sign-off run to show which rows it moves.
 
-Options that are not used, and why. The trapezoidal method with cshunt=1e-16 stopped as often
-(15 in 50 with the committed clock generator) and moved thresholds of single samples by up to
+Options that are not used, and why. The trapezoidal method with cshunt=1e-16 stopped more often
+(15 in 50 with the committed clock generator, against 7 in 50 with gear in the sign-off run) and moved thresholds of single samples by up to
 14 mV against reltol=1e-4 (sample 2 at ss_cold: 15.5 mV against 29.3 mV), while gear at the
 default tolerances stayed within one 2.25 mV ramp step of it. trap with xmu=0.4 moved the tt
 threshold from 45.0 to 39.0 mV, cshunt=1e-15 to 41.5 and 39.5 mV, trtol=20 and reltol=3e-3 to
