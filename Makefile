@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold
 
-.PHONY: all sim patterns test unit signoff cpu records stress thresholds divider-vgs power-seq clean
+.PHONY: all sim patterns test unit signoff cpu records stress thresholds divider-vgs power-seq crossed clean
 
 all: sim
 
@@ -31,7 +31,7 @@ signoff:
 cpu:
 	tclsh scripts/cpu_account.tcl build/signoff/aparx/spec
 
-records: stress thresholds divider-vgs power-seq
+records: stress thresholds divider-vgs power-seq crossed
 
 # R1: 21 alternating bits then two zeros at ratio 4.9, every corner
 stress:
@@ -54,6 +54,14 @@ power-seq:
 	for corner in tt ff_cold; do \
 	  $(SIGNOFF) sim records/bias.toml power_seq --corner $$corner || exit 1; \
 	done
+
+# Block benches at the crossed corners of the specification's ranges
+CROSSED := ff_hot_low,ff_cold_rcwcs,ss_cold_rcbcs,ss_hot_rcbcs,ss_cold_high,sf_typ,fs_typ
+crossed:
+	for bench in divider_tb divider_vgs bias_tb latch_tb clockgen_tb; do \
+	  $(SIGNOFF) sim records/crossed.toml $$bench --corner $(CROSSED) --out build/crossed/$$bench || exit 1; \
+	done
+	$(SIGNOFF) sim records/crossed.toml threshold --corner $(CROSSED) --samples 0 --out build/crossed/threshold
 
 clean:
 	rm -rf build spec

@@ -11,7 +11,9 @@ VDDCG vddcg 0 {vdd}
 VCLK clks 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
 RCLK clks clk 200
 
-XCG clk sample strobe vddcg 0 clockgen
+XCG clk decp decn sample strobe vddcg 0 clockgen
+* SAMPLE latch reset at the operating point, which the search could otherwise fail to find
+.nodeset v(xcg.sq)=0
 
 * latch load, both polarities at code 8
 I1 vdd vbn 2.5u
@@ -21,8 +23,8 @@ XB2 vbnc vbnc bx 0 sg13_lv_nmos w=1u l=0.5u
 XB3 bx bx 0 0 sg13_lv_nmos w=1u l=2u
 VINP inp 0 {vcm + 0.01}
 VINN inn 0 {vcm - 0.01}
-XLP inp inn sample 0 0 0 vdd vbn vbnc hitp vdd 0 latch
-XLN inn inp sample 0 0 0 vdd vbn vbnc hitn vdd 0 latch
+XLP inp inn sample 0 0 0 vdd vbn vbnc hitp decp vdd 0 latch
+XLN inn inp sample 0 0 0 vdd vbn vbnc hitn decn vdd 0 latch
 
 * decoder flops on STROBE, wiring is in the cell
 XF1 q1 qn1 strobe hitp vdd vdd 0 sg13g2_dfrbp_1
@@ -62,7 +64,7 @@ let power_clockgen_uw = idd_clockgen_ua*supply
 * rail excursion over every circuit node of the block, whole run
 let below_vss_mv = -1e3
 let above_vdd_mv = -1e3
-foreach node clkb clkt dly1 dly2 dly3 dly4 sh1 sh2 sh3 clkd pulse sampleb sampled xsb.net1
+foreach node clkb clkt t2 t3 t5 t6 xch1.net1 xch1.net2 xch1.net3 rnor rstb snor setb doneb resetb sq sqb sampleb sampled xsb.net1
   let low = -vecmin(v(xcg.$node))*1e3
   let high = (vecmax(v(xcg.$node)) - supply)*1e3
   if low > below_vss_mv
@@ -90,7 +92,7 @@ end
 * slowest 10-90% edge at an inner gate input, both CLK edges
 * A crossing that is not found fails the run, because its name is used again below.
 let slowest_edge_ns = 0
-foreach node clkb clkt dly1 dly2 dly3 dly4 sh1 sh2 sh3 clkd pulse xsb.net1 sampleb sampled
+foreach node clkb clkt t2 t3 t5 t6 xch1.net1 xch1.net2 xch1.net3 rnor snor doneb resetb sq sqb xsb.net1 sampleb sampled
   meas tran edge_up trig v(xcg.$node) val=$&lo rise=1 td=205n targ v(xcg.$node) val=$&hi rise=1 td=205n
   meas tran edge_down trig v(xcg.$node) val=$&hi fall=1 td=205n targ v(xcg.$node) val=$&lo fall=1 td=205n
   if edge_up*1e9 > slowest_edge_ns

@@ -7,8 +7,10 @@ VDD vdd 0 {vdd}
 * 20 MHz clock through 200 ohm, two clock generators so that each carries two latches
 VCLK clks 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
 RCLK clks clk 200
-XCG clk sample strobe vdd 0 clockgen
-XCG2 clk sample2 strobe2 vdd 0 clockgen
+XCG clk decp decn sample strobe vdd 0 clockgen
+XCG2 clk dec0 dec15 sample2 strobe2 vdd 0 clockgen
+* SAMPLE latches reset at the operating point, which the search could otherwise fail to find
+.nodeset v(xcg.sq)=0 v(xcg2.sq)=0
 
 * DAC reference, one unit cell's worth of current into each diode
 I1 vdd vbn 2.5u
@@ -31,12 +33,12 @@ EPB inpb cm vd 0 -0.5
 ENB innb cm vd 0 0.5
 
 * receiver pair at code 8, the negative latch with crossed inputs
-XLP inp inn sample 0 0 0 vdd vbn vbnc hitp vdd 0 latch
-XLN innb inpb sample 0 0 0 vdd vbn vbnc hitn vdd 0 latch
+XLP inp inn sample 0 0 0 vdd vbn vbnc hitp decp vdd 0 latch
+XLN innb inpb sample 0 0 0 vdd vbn vbnc hitn decn vdd 0 latch
 
 * positive latch at code 0 and code 15 for the step
-XL0 inp inn sample2 0 0 0 0 vbn vbnc hit0 vdd 0 latch
-XL15 inp inn sample2 vdd vdd vdd vdd vbn vbnc hit15 vdd 0 latch
+XL0 inp inn sample2 0 0 0 0 vbn vbnc hit0 dec0 vdd 0 latch
+XL15 inp inn sample2 vdd vdd vdd vdd vbn vbnc hit15 dec15 vdd 0 latch
 
 * HIT loads, a flop D input and 10 fF of wiring each
 XFP qp qnp strobe hitp vdd vdd 0 sg13g2_dfrbp_1

@@ -8,8 +8,10 @@ VSUP12 vdd12 0 {vdd}
 IREF 0 ibias_src 5u
 VIBM ibias_src ibias 0
 
-* 20 MHz clock with 200 ps edges through 100 ohm, rising edges at 0, 50 ns, ...
-VCLK clk_src 0 PULSE(0 {vdd} -0.1n 0.2n 0.2n 24.8n 50n)
+* 20 MHz clock with 0.5 ns edges through 100 ohm, rising edges centred on 50 ns, 100 ns, ...
+* CLK is low at the operating point: a clock input at mid-rail left the operating point of the
+* inverter chains in the clock generator undecided (NaN).
+VCLK clk_src 0 PULSE(0 {vdd} 49.75n 0.5n 0.5n 24.5n 50n)
 RCLK clk_src clk 100
 
 * reset held for 200 ns
@@ -44,6 +46,10 @@ RHN3 hn3_src hysn3 1k
 
 XDUT PADH PADL clk rst_n div0 div1 div2 div3 hysp0 hysp1 hysp2 hysp3
 + hysn0 hysn1 hysn2 hysn3 ibias rxd vdd33 vdd12 0 aparx_rx
+
+* The SAMPLE latch starts reset. Its loop through the latch decisions has no other stable
+* state, but the operating point search could fail (NaN) on the way to it.
+.nodeset v(xdut.xclk.sq)=0
 
 * microcontroller input and trace
 CRXD rxd 0 50f

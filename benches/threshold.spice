@@ -4,8 +4,10 @@ Aparx latch thresholds at code 8, slow ramps at the follower input
 VSUP33 vdd33 0 {vdd33}
 VSUP12 vdd12 0 {vdd}
 IREF 0 ibias 5u
-VCLK clk_src 0 PULSE(0 {vdd} -0.1n 0.2n 0.2n 24.8n 50n)
+* 20 MHz clock with 0.5 ns edges, low at the operating point (rising edges centred on 50 ns, ...)
+VCLK clk_src 0 PULSE(0 {vdd} 49.75n 0.5n 0.5n 24.5n 50n)
 RCLK clk_src clk 100
+.include $ROOT/benches/step_comb.inc
 
 * differential ramp around the tap level, through the tap resistance at ratio 14.9:
 * 0 to +90 mV from 0.2 to 1.2 us, then 0 to -90 mV from 1.3 to 2.3 us (2.25 mV per decision)
@@ -20,15 +22,17 @@ CTAPL tapl 0 15f
 
 * code 8 on both latches
 VHYS1 hys1 0 {vdd}
-XCORE taph tapl outp outn sample 0 0 0 hys1 0 0 0 hys1 vbn vbnc hitp hitn vdd12 0 rx_core
+XCORE taph tapl outp outn sample 0 0 0 hys1 0 0 0 hys1 vbn vbnc hitp hitn decp decn vdd12 0 rx_core
 XBIAS ibias outp outn vbn vbnc vdd33 vdd12 0 bias
-XCLK clk sample strobe vdd12 0 clockgen
+XCLK clk decp decn sample strobe vdd12 0 clockgen
+* SAMPLE latch reset at the operating point, which the search could otherwise fail to find
+.nodeset v(xclk.sq)=0
 * decoder flops on STROBE and the HIT wires
 CSTROBE strobe 0 20f
 CHITP hitp 0 12f
 CHITN hitn 0 12f
 
-.tran 0.1n 2.3u 0 20n
+.tran 0.1n 2.3u 0 10n
 
 .control
 set num_threads=1

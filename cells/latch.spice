@@ -1,5 +1,5 @@
 * Aparx StrongArm latch with hysteresis DAC and set-reset latch
-.subckt latch INP INN SAMPLE HYS0 HYS1 HYS2 HYS3 VBN VBNC HIT VDD12 VSS
+.subckt latch INP INN SAMPLE HYS0 HYS1 HYS2 HYS3 VBN VBNC HIT DEC VDD12 VSS
 
 * input pair and tail
 * 8u/0.5u ng=4: matching, 2.8 mV sigma
@@ -32,29 +32,36 @@ XPE DP SAMPLE DN VDD12 sg13_lv_pmos w=1u l=0.13u
 * Each bit is k units of 0.9u/2u under a cascode of k times 0.9u/0.5u (2.4 uA a unit at tt,
 * about 4.3 mV a code over an 8 mV offset at tt).
 * 0.5u/0.13u gate switches and inverters: static code pins, minimum size
+* Each on bit passes VBNC through a full transmission gate. An NMOS alone is barely on with
+* VBNC at 0.62 V at ss_cold, and the cascode gate it fed was pumped to 1.24 V by the
+* evaluations.
 * A bit is turned off at the cascode gate, which goes to VSS, so DN sees the same drains at
 * every code and an off cascode cannot conduct back into DN late in the evaluation.
 XC0 DN G0 DX0 VSS sg13_lv_nmos w=0.9u l=0.5u
 XU0 DX0 VBN VSS VSS sg13_lv_nmos w=0.9u l=2u
 XT0 VBNC HYS0 G0 VSS sg13_lv_nmos w=0.5u l=0.13u
+XTP0 VBNC HYSB0 G0 VDD12 sg13_lv_pmos w=0.5u l=0.13u
 XD0 G0 HYSB0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIP0 HYSB0 HYS0 VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
 XIN0 HYSB0 HYS0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XC1 DN G1 DX1 VSS sg13_lv_nmos w=1.8u l=0.5u
 XU1 DX1 VBN VSS VSS sg13_lv_nmos w=1.8u l=2u
 XT1 VBNC HYS1 G1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XTP1 VBNC HYSB1 G1 VDD12 sg13_lv_pmos w=0.5u l=0.13u
 XD1 G1 HYSB1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIP1 HYSB1 HYS1 VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
 XIN1 HYSB1 HYS1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XC2 DN G2 DX2 VSS sg13_lv_nmos w=3.6u l=0.5u
 XU2 DX2 VBN VSS VSS sg13_lv_nmos w=3.6u l=2u
 XT2 VBNC HYS2 G2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XTP2 VBNC HYSB2 G2 VDD12 sg13_lv_pmos w=0.5u l=0.13u
 XD2 G2 HYSB2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIP2 HYSB2 HYS2 VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
 XIN2 HYSB2 HYS2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XC3 DN G3 DX3 VSS sg13_lv_nmos w=7.2u l=0.5u
 XU3 DX3 VBN VSS VSS sg13_lv_nmos w=7.2u l=2u
 XT3 VBNC HYS3 G3 VSS sg13_lv_nmos w=0.5u l=0.13u
+XTP3 VBNC HYSB3 G3 VDD12 sg13_lv_pmos w=0.5u l=0.13u
 XD3 G3 HYSB3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIP3 HYSB3 HYS3 VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
 XIN3 HYSB3 HYS3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -77,6 +84,16 @@ XNB2 NB1 HIT VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPB1 HITB ON VDD12 VDD12 sg13_lv_pmos w=1u l=0.13u
 XPB2 HITB HIT VDD12 VDD12 sg13_lv_pmos w=1u l=0.13u
 
+* decision flag for the clock generator: DEC high once OP or ON has fallen (NAND of both)
+* Two series stacks with the order swapped and a PMOS each, so that OP and ON see the same
+* gate load; 0.5u/0.13u, one gate input of the clock generator and wiring, about 3 fF.
+XNC1 DEC OP NC1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XNC2 NC1 ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNC3 DEC ON NC2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XNC4 NC2 OP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPC1 DEC OP VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
+XPC2 DEC ON VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
+
 * wire load estimate
 CWDP DP VSS 1f
 CWDN DN VSS 1f
@@ -92,4 +109,7 @@ CWDX1 DX1 VSS 0.5f
 CWDX2 DX2 VSS 0.5f
 CWDX3 DX3 VSS 0.5f
 CWDXH DXH VSS 0.5f
+CWNC1 NC1 VSS 0.5f
+CWNC2 NC2 VSS 0.5f
+CWDEC DEC VSS 2f
 .ends latch

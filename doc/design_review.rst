@@ -90,10 +90,14 @@ that made them. A run that has not been made yet says so.
    * - F1
      - Threshold sigma 8.96 mV (positive latch, 33 of 50 samples at ss_cold) against 8 mV. The
        4u/0.13u tail at full VDD12 lets the pair integrate with a gain of about 1.5, so the small
-       regeneration NMOS add about 7 mV.
+       regeneration NMOS add about 7 mV. With all 50 samples run to the end (CI run of commit
+       f2ec38f) it is 8.04 mV for the positive latch and 8.83 mV for the negative one, and with
+       the trapezoidal method (CI run of commit dd17657) 7.79 and 8.81 mV. The positive row is
+       met there, but by less than the bench resolves: each threshold is found to one 2.25 mV
+       ramp step, and the solver settings move single samples by about a step.
      - serious
      - A current-defined tail mirrored from the replica's reference, 4u/0.5u regeneration NMOS
-       and a wider input pair. Not made yet.
+       and a wider input pair. Not merged yet.
      - rows threshold_sigma_pos and threshold_sigma_neg; sensitivity run (one device pair's offset
        at a time), not made yet
    * - F2
@@ -113,16 +117,30 @@ that made them. A run that has not been made yet says so.
      - Transient runs stop with "timestep too small" at every corner, and the starved delay
        stages of the clock generator overshoot both rails by 0.5 to 0.7 V.
      - serious
-     - One solver option set in the configuration (``method=gear cshunt=1e-16``) and a 20 ns
-       step limit in every deck. The circuit cause is narrowed to the clock generator, but no
-       clock generator tried so far runs clean; see below and doc/failures.md.
+     - A clock generator without a delay line: SAMPLE is set in a short window after each CLK
+       edge and ends when both latches report a decision (DEC), with a reset at the next edge as
+       the limit. The DAC switches are transmission gates (an NMOS alone let a cascode gate float
+       to 1.24 V at ss_cold). One option set in the configuration (now ``method=trap cshunt=1e-16
+       abstol=1e-9 vntol=1e-6``), a step limit in every deck (now 10 ns), 0.5 ns
+       bench clock edges and a nodeset on the SAMPLE latch. The stops that remained were traced
+       to the simulator, not the circuit: a latch's Newton iterate diverges in a long step into a
+       decision, PSP 103 has no limiting, and ngspice evaluates OSDI models at the failed iterate
+       on every retry. Every bench now includes a breakpoint comb (benches/step_comb.inc) that
+       keeps steps short from 0.25 to 3.45 ns after each CLK edge; see below and
+       doc/failures.md.
      - every row at every corner; ``clockgen_tb`` at every corner; the batches below
    * - F5
      - CPU time: a 32-bit run took 767 s of one core and CI 77 minutes.
      - serious
-     - A 20 ns step limit, a 2.3 us threshold bench (7.4 us before) and a CPU account from
-       ``make cpu`` in the README.
-     - the CPU account of the sign-off run in the README
+     - A 2.3 us threshold bench (7.4 us before), a clock generator that switches a few fast gates
+       per edge instead of a delay line, and a CPU account from ``make cpu`` in the README. The
+       breakpoint comb that the stops asked for cost 1.4 to 1.6 times the iterations with gear.
+       With the comb, trap no longer stops, and trap, a comb every 0.2 ns and runs that end
+       25 ns after their last RXD sample brought the 32-bit run at tt from 426,055 to 274,899
+       iterations (doc/failures.md, "CI ended by its two-hour limit"). The faults check
+       runs after every other run, so a whole 32-bit run on one core is always the last part
+       of CI.
+     - the CPU account in the README; rows cpu_32bit_run and ci_time in signoff/pending
 
 Recorded runs
 -------------
@@ -144,9 +162,18 @@ R3, code-8 thresholds at every corner (``make thresholds``)
    tt, outside the 20% aimed at. The same bench with the negative latch at code 0 (a variant that
    is not committed) gave 10.8 mV at tt, 9.6 mV at ss_hot and 10.7 mV at ff_cold for code 0, so
    about 9 mV of every threshold is a systematic offset of the latch rather than DAC current.
-   On the 2.3 us bench with the configuration's options, tt gave 44.89 mV for both latches
-   (``signoff sim signoff/aparx.toml threshold --corner tt --samples 0``); the other corners have
-   not been rerun there.
+   On the 2.3 us bench with the configuration's options and the first clock generator, tt gave
+   44.89 mV for both latches. With the self-timed clock generator, the DAC transmission gates
+   and the options of commit ce38479 (``signoff sim signoff/aparx.toml threshold --corner
+   tt,ss_cold,ss_hot,ff_cold --samples 0``), code 8 gave 39.85 and 42.63 mV at tt (positive and
+   negative latch), 58.36 mV at ss_cold and 40.44 mV at ss_hot for both, and the ff_cold run
+   stopped at 0.60 us. With the breakpoint comb of F4 (the same command on the files of commit
+   f2ec38f) all four ran to the end: 40.03 and 42.34 mV at tt, 58.55 mV at ss_cold, 40.51 mV at
+   ss_hot and 39.04 mV at ff_cold (both latches where one figure is given); the comb moves a
+   threshold by at most one ramp step (2.25 mV). ss_cold now sits 46% above tt. Before the transmission gates the bit-3
+   cascode gate floated up and the DAC current at ss_cold was not defined by the replica, so the
+   older ss_cold figure (31.2 mV) does not compare. The step still does not track the corners
+   (review finding F2).
 
 R4, switch gate-source voltage (``make divider-vgs``)
    With a 2.2 V differential pulse at ratio 4.9 and with the pulse on the troughs of the 2 Vpp
@@ -163,15 +190,81 @@ R5, power sequencing (``make power-seq``)
 R7, code-8 threshold at both ends of the common-mode span
    Not made yet; listed in signoff/pending.
 
+Crossed corners (``make crossed``, records/crossed.toml)
+   Each block's shortest bench ran once at seven crossings of the specification's ranges:
+   ff at 1.08 V and 125 C with bcs passives (ff_hot_low), ff cold with wcs passives
+   (ff_cold_rcwcs), ss cold and hot with bcs passives (ss_cold_rcbcs, ss_hot_rcbcs), ss at
+   1.32 V and -40 C (ss_cold_high), and the skewed MOS corners sf and fs at 27 C and 1.2 V. The
+   cells were those of commit ce38479. divider_tb and bias_tb ran with the options before
+   ``abstol`` and ``vntol`` were added, and the threshold and latch_tb runs with ``trtol=3`` on
+   top of the committed options.
+
+   Two cases fail. The threshold bench at sf_typ stops with "timestep too small" at 0.60 us,
+   mid-way through a rising CLK edge, like the stops of F4. The clock generator bench at
+   ss_cold_high puts SQB 162 mV above VDD12, against 124 mV at ss_cold and the 100 mV aimed at.
+   Both were listed in signoff/pending. With the breakpoint comb of F4 the threshold bench at
+   sf_typ ran to the end, with code-8 thresholds of 33.8 mV on both latches (``signoff sim
+   records/crossed.toml threshold --corner sf_typ --samples 0``); the other crossings were not
+   run again. Nothing else misses: the divider ratio error stays within
+   0.31% (ss_cold_rcbcs), the largest switch Vgs is 2.82 V (ff_cold_rcwcs, limit 3.3 V), the
+   follower currents stay within 15.0 +/- 0.1 uA, SAMPLE lasts 0.50 to 1.13 ns, and the code-8
+   threshold runs from 33.6 mV (ff_hot_low) to 58.6 mV (ss_cold_rcbcs). Outside the locked
+   spread but under no limit, ff_hot_low puts the follower common mode at 0.60 V (0.71 to 0.87 V
+   at the locked corners). The passive corners change nothing but the divider, because bias,
+   latch and clock generator hold no rppd.
+
 F4, clock generator bench (``signoff sim records/latch.toml clockgen_tb --corner CORNER``)
-   With the committed clock generator and ``method=gear cshunt=1e-16``: SAMPLE 3.74 and 4.44 ns
-   at tt (rising and falling CLK edge), 4.12 and 5.30 ns at ss_cold, 6.57 and 7.00 ns at ss_hot,
-   2.43 and 3.09 ns at ff_cold, against 3 to 6 ns. The starved stage outputs reach 0.52 to
-   0.69 V below VSS and 0.50 to 0.65 V above VDD12 (DLY1 the worst at every corner). The slowest
-   inner edge is 0.78 to 1.61 ns. No run of this bench stopped.
+   With the self-timed clock generator, both latches at a 10 mV input and the options above:
+   SAMPLE lasts 0.72 and 0.71 ns at tt (rising and falling CLK edge), 1.12 and 1.13 ns at
+   ss_cold, 1.08 and 1.08 ns at ss_hot and 0.50 and 0.50 ns at ff_cold, which is the decision
+   time of the slower latch and the loop back to SAMPLE. SAMPLE rises 0.61, 0.98, 0.96 and 0.40
+   ns after the CLK crossing. The worst excursion past a rail over all nodes of the block is 69
+   mV at tt, 76 mV at ss_hot, 66 mV at ff_cold and 124 mV at ss_cold, the last inside the kit
+   delay cell of the edge windows, against 100 mV aimed at. The slowest inner edge is 0.10 to
+   0.26 ns. The first cut (starved delay line and XOR) had SAMPLE at 2.43 to 7.00 ns and 0.50 to
+   0.69 V past the rails.
+
+F4, cause of the stops (batches on the decks that signoff writes)
+   The kit's PSP 103 Verilog-A, compiled with OpenVAF into a copy that prints its terminal
+   voltages when its noise-node conductance leaves its range, showed at the stop of threshold
+   sample 12 at ss_cold the cross-coupled NMOS of the negative latch at Vgs = -89.6 kV: the
+   Newton iterate of a deciding latch had diverged. ``set ngdebug`` shows NaN nodes from then
+   on. ngspice keeps the failed iterate as the previous solution when it cuts the step, and
+   OSDI models are evaluated there, so no retry recovers. The steps before that stop were 94
+   and 107 ps long. A clock with tanh edges, which sets no breakpoints, stopped 6 of 6 decks in
+   their first edges. ``itl4`` at 3 or 100 gave identical stops, Sparse 1.3 stopped where KLU
+   does, ``method=trap`` stopped 2 of the first 11 threshold samples at ss_cold, and
+   ``reltol=1e-4`` ran 14 of 14 at 2.4 times the iterations. With the breakpoint comb, the
+   threshold sample 12 and the 8-bit sample 10 at ss_cold and the 5 Mbps run at ff_cold, which
+   had stopped, ran to the end. In the clean-clone CI run of commit f2ec38f, stopped once its
+   8-bit samples and its 5 Mbps runs had ended, none of the 50 threshold samples, the four
+   32-bit runs, the 50 8-bit samples and the four 5 Mbps runs stopped, and neither did the tone
+   runs at the four corners (0 bit errors each) nor the faulted 32-bit run at tt (7 bit
+   errors), run alone on the same files. With the trapezoidal method and the 0.2 ns comb (CI
+   run of commit dd17657), none of the 50 threshold samples, the four 32-bit runs and the 50
+   8-bit samples stopped, the faults check of that run caught the planted fault (1,182 s), and
+   the same faulted 32-bit run at tt, made alone on the same files, ended with 7 bit errors. The tone and 5 Mbps runs at the four corners ended too, with 0 bit errors
+   each.
 
 F4, stops counted on the threshold bench at ss_cold (fixed seeds)
    The batches behind doc/failures.md ran outside the configuration, on the decks that signoff
-   writes, with only the option line or the clock generator changed. The committed clock
-   generator stopped in 3 of 16 samples, an ideal SAMPLE source in none of 16, and every other
-   clock generator tried at a higher rate. ``reltol=1e-4`` completed all 16 at twice the iterations.
+   writes, with only the option line or one cell changed. The first-cut clock generator stopped
+   in 3 of 16 samples, an ideal SAMPLE source in none of 16, and every other delay-line clock
+   generator tried at a higher rate. ``reltol=1e-4`` completed all 16 at twice the iterations.
+
+   Self-timed clock generator, in the order the fixes were made (``signoff sim ... threshold
+   --corner ss_cold``, 50 samples unless a count is given): with the old options 10 operating
+   point failures and 2 stops in 50; with the bench clock low at the start, 12 operating point
+   failures and 8 stops in the 44 that ended before the run was cut short. With the SAMPLE
+   latch nodeset and the DAC transmission gates, 18 of the 20 samples that had failed ran
+   through (33,500 iterations a sample). With ``abstol=1e-10`` and a 2 ns step limit, 1 stop in
+   the first 20 samples (38,500 iterations a sample); adding ``vntol=1e-7`` and 0.5 ns clock
+   edges, 1 stop in the first 12; adding ``trtol=3``, 1 stop in the first 10 at 54,800
+   iterations a sample, so that option was dropped. Each of these runs was cut short once it had
+   stopped, to free the machine. Every stop left falls either mid-way through a rising CLK edge,
+   with the rest of the circuit quiet, or while a latch resolves, and any small change (a 5 fF
+   load on CLK, inv_2 at the input, ``cshunt=1e-15``) moves a given stop elsewhere. The
+   clean-clone CI run of the committed files, stopped before its end, counted 1 stop in the 50
+   threshold samples (sample 12 at 0.78 us) and a stop at 2.25 us in the 32-bit run at ff_cold;
+   a batch of its own 8-bit decks stopped in sample 10 of the 14 samples run. No whole sign-off
+   run of these files exists yet.

@@ -5,83 +5,58 @@ the bipolar pulses of a twisted pair, behind two off-chip coupling capacitors, i
 body-electronics microcontroller: a positive pulse sets RXD and a negative one clears it. The
 bus is scaled down by an rppd divider, lifted into the 1.2 V domain by an hv PMOS follower pair,
 and decided by two StrongArm latches with current-injection hysteresis DACs, clocked on both edges
-of a 20 MHz clock. This is the first cut on transistors, simulated as schematics. The solver
-options of every deck (`method=gear cshunt=1e-16`) are set once, in signoff/aparx.toml.
+of a 20 MHz clock. SAMPLE starts a short window after each clock edge and ends as soon as
+both latches have decided. This is the first cut on transistors, simulated as schematics. The
+solver options of every deck (`method=trap cshunt=1e-16 abstol=1e-9 vntol=1e-6`) are set
+once, in signoff/aparx.toml, every deck limits the time step to 10 ns, and every receiver deck
+includes a breakpoint comb that keeps steps short from 0.25 to 3.45 ns after each clock
+edge, because a longer step into a decision let ngspice stop with "timestep too small"
+(doc/failures.md).
 
 ```
  BH --||-- PADH -- divider --TAPH--+                 +-- latch (HYSP) ------------ HITP --+
        50p                         +-- buffer --OUTP/OUTN                                 +-- decoder -- RXD
  BL --||-- PADL -- divider --TAPL--+                 +-- latch (HYSN, inputs crossed) -- HITN --+
  DIV[3:0] -- level shifters -- tap tree      CLK -- clockgen -- SAMPLE (latches), STROBE (decoder)
+                                             DECP/DECN (both latches decided) -- clockgen
  IBIAS -- bias -- follower sources, DAC unit current from a replica of the latch input device
 ```
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/aparx.toml` of 2026-12-20, made by `.ci/run`
-in a clean clone of commit 2fa95d9 and read from its run folders. Every figure is from
-schematics with estimated wire loads. No layout is drawn yet, so no figure is extracted,
-although the specification asks for extracted figures in several rows.
+Every figure is from schematics with estimated wire loads. No layout is drawn yet, so no figure
+is extracted, although the specification asks for extracted figures in several rows. The
+figures come from the clean-clone `.ci/run` of commit dd17657 (CI).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | function_typical: bit errors, 32-bit pattern, ratio 4.9 | 0 | 0 | | | | met |
-| bit errors, 32-bit pattern, ratio 4.9 | 0 | 0 | stop at 5.50 us | stop at 13.08 us | stop at 9.05 us | open |
-| delay, worst of 16 pulses | 100 ns | 30.0 ns | stop | stop | stop | open |
-| power at 2 Mbps | 0.8 mW | 0.265 mW | | | | met |
-| threshold sigma, positive latch, 50 samples | 8 mV | | 8.19 mV over the 43 samples that ran | | | open |
-| threshold sigma, negative latch, 50 samples | 8 mV | | 8.28 mV over the 43 samples that ran | | | open |
-| yield, ratio 14.9, code 8, 50 samples | 48 of 50 | | 30 of 50 stop; the 20 that completed decoded the pattern | | | open |
-| bit errors with the 1 MHz tone, ratio 9.9 | 0 | stop at 9.28 us | stop at 5.95 us | stop at 1.55 us | stop at 0.98 us | open |
-| stretch: bit errors at 5 Mbps | 0 | stop at 1.50 us | 0 | 0 | stop at 5.28 us | printed |
+| bit errors, 32-bit pattern, ratio 4.9 | 0 | 0 | 0 | 0 | 0 | met |
+| delay, worst of 16 pulses | 100 ns | 26.55 ns | 27.37 ns | 27.37 ns | 25.94 ns | met |
+| power at 2 Mbps | 0.8 mW | 0.276 mW | | | | met |
+| threshold sigma, positive latch, 50 samples | 8 mV | | 7.79 mV | | | met, at the bench's resolution |
+| threshold sigma, negative latch, 50 samples | 8 mV | | 8.81 mV | | | open |
+| yield, ratio 14.9, code 8, 50 samples | 48 of 50 | | 50 of 50 error-free | | | met |
+| bit errors with the 1 MHz tone, ratio 9.9 | 0 | 0 | 0 | 0 | 0 | met |
+| stretch: bit errors at 5 Mbps | 0 | 0 | 0 | 0 | 0 | met, printed |
 | model threshold against the core | 6 mV | model not built | | | | open |
 | decoder bench, slack and routing | 0 failures, slack 0 | SystemVerilog decoder not built | | | | open |
 
-"Stop" means that ngspice ended the run with "timestep too small" before the pattern ended,
-at the time given. Such a run counts as a failure, and every open row is listed with its reason
-in `signoff/pending`. doc/failures.md gives what is known of the cause: the stops come with the
-clock generator, and none of the clock generators tried so far runs clean.
+Every open row is listed with its reason in `signoff/pending`. The positive latch meets its
+sigma row in this run, but only just: a threshold is resolved to one 2.25 mV ramp step, and the
+same 50 samples gave 8.04 mV with gear (commit f2ec38f) and 8.07 mV with the trapezoidal method
+and slightly different tolerances (commit fa99e4e). The current-defined latch of review finding
+F1, which is not merged yet, is what gives that row its margin. The code-8 thresholds at
+ss_cold over the 50 samples have means of 57.3 and 59.9 mV, and the nominal code-8 thresholds
+are 41.5 mV at tt, 58.2 mV at ss_cold, 40.5 mV at ss_hot and 39.9 mV at ff_cold (sim, doc/datasheet.md). No run of
+the sign-off stopped in the solver: doc/failures.md gives the cause of the earlier stops (a
+diverged Newton iterate that ngspice kept for every retry) and the breakpoint comb that removed
+them.
 
 ![32-bit pattern at tt](doc/img/prbs_tt.png)
 
 The plot is written by `scripts/plot_prbs.py` from the table that the prbs deck left at tt in
-that run.
-
-## CPU account
-
-ngspice prints its Newton iterations and CPU seconds after every run (`rusage all`), and
-`make cpu` sums them per bench and corner from the run folders of the last sign-off run. The
-figures below come from the run named under Results, with eight single-thread runs sharing the
-eight cores, so one iteration of the whole receiver cost 2.4 to 4.4 ms. A run that stopped
-counts up to its stop.
-
-| bench | corner | runs | simulated us | iterations / us | CPU s / us |
-|---|---|---|---|---|---|
-| cmtone | ff_cold | 1 | 0.98 | 42254 | 100.65 |
-| cmtone | ss_cold | 1 | 5.95 | 39850 | 87.73 |
-| cmtone | ss_hot | 1 | 1.55 | 36934 | 77.64 |
-| cmtone | tt | 1 | 9.28 | 38536 | 74.79 |
-| pattern8 | ss_cold | 50 | 142.64 | 27514 | 93.03 |
-| prbs | ff_cold | 1 | 9.05 | 41050 | 99.14 |
-| prbs | ss_cold | 1 | 5.50 | 40392 | 109.40 |
-| prbs | ss_hot | 1 | 13.08 | 35444 | 83.26 |
-| prbs | tt | 1 | 16.50 | 19600 | 86.04 |
-| prbs5m | ff_cold | 1 | 5.28 | 41778 | 83.41 |
-| prbs5m | ss_cold | 1 | 6.90 | 20194 | 79.96 |
-| prbs5m | ss_hot | 1 | 6.90 | 18046 | 67.41 |
-| prbs5m | tt | 1 | 1.50 | 40047 | 80.03 |
-| threshold | ss_cold | 50 | 107.61 | 20309 | 30.22 |
-
-The 32-bit run at tt took 323,000 iterations and 1,420 s of one core, against the 300 s aimed
-at. A run that stops spends many iterations just before its stop, which is why the runs that
-stopped show about 40,000 iterations a microsecond against 18,000 to 20,000 for those that
-completed. The whole sign-off run took 411 CPU minutes (392 in the benches of the table and 19
-in the rerun of the planted fault, which the table leaves out) and 72 minutes on 8 cores,
-against the 30 minutes aimed at. Its last 19 minutes are the fault's rerun alone. On a machine
-with two cores it would take more than three hours, longer than CI allows. The receiver holds
-374 PSP transistors, and each costs the same per iteration whether it switches or not. The
-clock generator doubles the iterations of the threshold bench (43,000 a sample against 21,800
-with an ideal SAMPLE source).
+the CI run of commit dd17657.
 
 ## Commands
 
@@ -95,6 +70,51 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 the IHP SG13G2 kit under `$PDK_ROOT` and Tcl 8.6. The plot script also needs matplotlib. Only a
 last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything
 that failed is on the list of open items in `signoff/pending`, which CI prints.
+
+## CPU account
+
+ngspice prints its Newton iterations and CPU seconds after every run (`rusage all`), and
+`make cpu` sums them per bench and corner from the run folders of the last sign-off run. The
+figures below are that sum over the clean-clone `.ci/run` of commit dd17657 (CI), with eight
+single-thread runs side by side on the eight cores. The CPU seconds of one iteration moved by
+30 to 70% between such runs on the same machine, so iterations per simulated microsecond
+are the steadier figure.
+
+| bench | corner | runs | simulated us | iterations / us | CPU s / us |
+|---|---|---|---|---|---|
+| prbs | tt | 1 | 16.12 | 17048 | 103.7 |
+| prbs | ss_cold | 1 | 16.12 | 17404 | 118.8 |
+| prbs | ss_hot | 1 | 16.12 | 16574 | 100.2 |
+| prbs | ff_cold | 1 | 16.12 | 16363 | 102.0 |
+| cmtone | tt | 1 | 16.12 | 16947 | 93.5 |
+| cmtone | ss_cold | 1 | 16.12 | 17313 | 98.6 |
+| cmtone | ss_hot | 1 | 16.12 | 16922 | 85.8 |
+| cmtone | ff_cold | 1 | 16.12 | 16253 | 86.3 |
+| pattern8 | ss_cold | 50 | 206.25 | 17206 | 136.7 |
+| prbs5m | tt | 1 | 6.64 | 17115 | 100.7 |
+| prbs5m | ss_cold | 1 | 6.64 | 17527 | 109.8 |
+| prbs5m | ss_hot | 1 | 6.64 | 16744 | 95.0 |
+| prbs5m | ff_cold | 1 | 6.64 | 16449 | 94.8 |
+| threshold | ss_cold | 50 | 115.00 | 16932 | 38.7 |
+
+The 32-bit run at tt took 274,899 Newton iterations and 1,673 s of one core, against 300 s
+aimed at (291,645 iterations and 1,300 s with the options of commit fa99e4e on a less loaded
+host an hour earlier; 426,055 iterations with gear and the 0.1 ns comb). A threshold sample
+takes 38,900 iterations and an 8-bit sample 71,100. The receiver holds 426 PSP transistors,
+124 of them in the decoder's and 72 in the clock generator's kit cells, and each costs 8 to
+10 us of model evaluation per iteration whether it switches or not. Each clock edge takes about
+107 time points of about 4 iterations each, most of them inside the breakpoint comb that keeps
+the solver from the stops of doc/failures.md.
+
+In the CI run of commit dd17657 the 32-bit runs and the threshold samples had ended after 32
+minutes, the 8-bit samples after 84, and the tone and 5 Mbps runs after 108 minutes. signoff
+queues the tone runs behind the 8-bit samples and then reruns the 32-bit run at tt alone for
+the planted fault, so the last part of a run keeps one to four cores busy. The same faulted
+run, made separately beside that CI run, took 2,135 s of one core. The ended runs of that CI
+run add up to 800 CPU minutes. On this host the CPU seconds of one iteration moved by 30 to
+70% within two hours, so the whole `.ci/run` takes about 95 minutes on a quiet host, and it took 127 minutes
+on the loaded one (spec check 6,447 s, faults check 1,182 s), against the 30 minutes aimed at and the 45 that it must not pass
+(signoff/pending, ci_time).
 
 ## Layout of the project
 

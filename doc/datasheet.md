@@ -5,8 +5,8 @@ microcontroller. Each wire reaches the IP through a 50 pF off-chip capacitor and
 string to ground, which sets a 49 kHz high-pass corner and holds the pads at 0 V. A binary tree
 of hv NMOS switches picks the tap for the ratio k = 4.9 + DIV, and an hv PMOS follower on each
 tap lifts the signal by one |Vgs| into the latch input range. Two StrongArm latches evaluate on a
-SAMPLE pulse of 2.4 to 7.0 ns made at both edges of the 20 MHz clock, so every pulse is looked at every
-25 ns. Each latch sinks (HYS + 0.5) DAC units from its INN-side integration node, so its input
+SAMPLE pulse that starts 0.4 to 1.0 ns after each edge of the 20 MHz clock and ends once both
+latches have decided (0.5 to 1.1 ns later), so every pulse is looked at every 25 ns. Each latch sinks (HYS + 0.5) DAC units from its INN-side integration node, so its input
 must exceed that threshold before it reports a hit. The DAC unit current is mirrored from a
 replica of the latch input device biased at the latch common mode, which keeps I/gm, and so the
 step per code, roughly constant over the corners. The decoder sets RXD on a hit of the positive
@@ -38,57 +38,57 @@ flag for a sample in which both latches hit, which comes with the SystemVerilog 
 
 ### Receiver
 
-From the sign-off run of `signoff/aparx.toml` made by `.ci/run` in a clean clone of commit
-2fa95d9 (2026-12-20), schematic. The
-32-bit pattern runs at ratio 4.9 with HYSP 15 and HYSN 8, the 8-bit pattern at ratio 14.9 with
-code 8 on both latches.
+All figures in this section come from the clean-clone `.ci/run` of commit dd17657 (schematic).
+The 32-bit pattern runs at ratio 4.9 with HYSP 15 and HYSN 8, the 8-bit pattern at ratio 14.9
+with code 8 on both latches.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| bit errors, 32-bit pattern | 0 | not measured | not measured | not measured |
-| delay, worst of 16 pulses (ns) | 30.0 | not measured | not measured | not measured |
-| power at 2 Mbps (mW) | 0.265 | | | |
-| bit errors, 32-bit pattern at 5 Mbps | not measured | 0 | 0 | not measured |
-| 8-bit pattern at ratio 14.9, 50 mismatch samples | | 20 of 20 completed runs error-free, 30 not measured | | |
+| bit errors, 32-bit pattern | 0 | 0 | 0 | 0 |
+| delay, worst of 16 pulses (ns) | 26.55 | 27.37 | 27.37 | 25.94 |
+| power at 2 Mbps (mW) | 0.276 | 0.254 | 0.193 | 0.375 |
+| bit errors with the 1 MHz tone, ratio 9.9 | 0 | 0 | 0 | 0 |
+| bit errors at 5 Mbps | 0 | 0 | 0 | 0 |
+| 8-bit pattern decoded without error, 50 mismatch samples | | 50 of 50 | | |
 
-A run marked "not measured" stopped with "timestep too small" in ngspice before the pattern
-ended (see doc/failures.md). The runs with the common-mode tone stopped at every corner. The
-bench bus measured 2.20 V and -2.20 V peaks with 35.0 ns and 129.9 ns decay at tt.
+The bench bus measured 2.20 V and -2.20 V peaks with 35.0 ns and 129.9 ns decay at every
+corner.
 
 ![32-bit pattern at tt](img/prbs_tt.png)
 
-The plot is written by `scripts/plot_prbs.py` from the table that the prbs deck left at tt in the
-sign-off run above.
+The plot is written by `scripts/plot_prbs.py` from the table that the prbs deck left at tt in
+the CI run of commit dd17657.
 
 ### Thresholds
 
 Thresholds are referred to the latch input with the follower gain measured in the same run
-(`threshold` bench, slow ramps through the tap resistance at ratio 14.9, `--samples 0`). The table
-comes from the earlier 7.4 us form of the bench (0.75 mV a decision), before the solver options
-moved into the configuration, and has not been rerun.
+(`threshold` bench, slow ramps through the tap resistance at ratio 14.9, 2.25 mV a decision,
+`--samples 0`, sim).
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| code 8 (mV) | 44.3 | 31.2 | 39.1 | 37.2 |
-| code 0 (mV) | 10.8 | | 9.6 | 10.7 |
-| follower gain | 0.9986 | 0.9988 | 0.9983 | 0.9987 |
+| code 8, positive / negative latch (mV) | 41.5 / 41.5 | 58.2 / 58.2 | 40.5 / 40.5 | 39.9 / 39.9 |
+| follower gain | 0.9987 | 0.9986 | 0.9983 | 0.9987 |
 
-The code-0 figures come from the same bench with HYSN set to 0 on its XCORE line, a variant
-that is not committed; the negative latch ran at code 0 there. In that run the positive latch
-gave 39.9 mV at code 8 at tt, 4.4 mV under the committed bench, so the two latches move each
-other's threshold by a few mV through the shared followers. At tt the step is therefore 3.6 to
-4.3 mV a code over a systematic offset of about 9 mV. Over the 50 fixed-seed mismatch samples
-at ss_cold of the sign-off run above (2.3 us bench, 2.25 mV a decision), the sigma is 8.19 mV
-for the positive latch and 8.28 mV for the negative one, taken over the 43 samples whose runs
-completed, against 8 mV in the specification. The mean thresholds at code 8 over those samples
-are 33.2 and 34.5 mV.
+These come from `signoff sim signoff/aparx.toml threshold --corner tt,ss_cold,ss_hot,ff_cold
+--samples 0` on the files of commit dd17657 (schematic, trapezoidal method). With gear and the
+0.1 ns comb (commit f2ec38f) they were 40.0 / 42.3, 58.6, 40.5 and 39.0 mV. A threshold is
+resolved to one ramp step of 2.25 mV, and the solver settings move single samples by about
+one step (doc/failures.md, "CI ended by its two-hour limit").
+
+Over the 50 fixed-seed mismatch samples at ss_cold of the CI run of commit dd17657, all of
+which ran to the end, the sample standard deviation is 7.79 mV for the positive latch and
+8.81 mV for the negative one, against 8 mV in the specification. The mean thresholds at code 8
+over those samples are 57.3 and 59.9 mV (42.8 to 70.8 and 42.8 to 78.5 mV). With gear and the
+0.1 ns comb (commit f2ec38f) the same samples gave 8.04 and 8.83 mV, so the positive latch sits
+at the limit within the bench's resolution. The step per code was last measured with the
+first clock generator (3.6 to 4.3 mV a code at tt over a systematic offset of about 9 mV), and
+the code-0 thresholds have not been rerun since the DAC switches became transmission gates.
 
 The lowest usable HYSP follows from the threshold windows of the plan (the baseline of dense
-traffic plus three sigma below, and 0.47 of the pulse peak above). With the tt step and offset,
-and the sigma measured above, HYSP 15 at ratio 4.9, HYSP 10 at ratio 9.9 and code 8 at ratio
-14.9 sit inside their windows at tt. At ss_cold the step is about 30% smaller, and HYSP 15 at
-ratio 4.9 gives about 49 mV, under the 58 mV floor that the plan worked out for the worst
-baseline; the baseline stress run that would settle this is not made yet.
+traffic plus three sigma below, and 0.47 of the pulse peak above). It is not given yet, because
+the step per code and the baseline stress have not been rerun with the mended DAC switches. At
+ss_cold the code-8 threshold now sits 46% above tt, near the top of the window at ratio 14.9.
 
 ### Blocks
 
@@ -102,15 +102,16 @@ baseline; the baseline stress run that would settle this is not made yet.
 | follower output common mode (V) | 0.759 | 0.873 | 0.705 | 0.761 | bias_tb |
 | DAC reference unit current (uA) | 2.63 | 2.64 | 1.40 | 3.91 | bias_tb |
 | bias power, follower currents apart (uW) | 55 | 50 | 32 | 84 | bias_tb |
-| SAMPLE width, rising / falling CLK edge (ns) | 3.74 / 4.44 | 4.12 / 5.30 | 6.57 / 7.00 | 2.43 / 3.09 | clockgen_tb |
-| delay stage outputs below VSS / above VDD12 (mV) | 627 / 582 | 522 / 496 | 548 / 523 | 692 / 649 | clockgen_tb |
-| clock generator power (uW) | 12.4 | 9.3 | 9.7 | 16.1 | clockgen_tb |
+| SAMPLE width at a 10 mV input, rising / falling CLK edge (ns) | 0.72 / 0.71 | 1.12 / 1.13 | 1.08 / 1.08 | 0.50 / 0.50 | clockgen_tb |
+| CLK to SAMPLE (ns) | 0.61 | 0.98 | 0.96 | 0.40 | clockgen_tb |
+| worst node below VSS / above VDD12 (mV) | 61 / 69 | 96 / 124 | 58 / 76 | 66 / 62 | clockgen_tb |
+| clock generator power (uW) | 14.9 | 11.5 | 11.7 | 18.7 | clockgen_tb |
 
 The block benches run through `signoff sim records/NAME.toml BENCH --corner CORNER` on the
-committed cells, with the configuration's solver options (`method=gear cshunt=1e-16`) for the
-clock generator rows and each bench's own earlier options for the others. The SAMPLE width
-leaves the 3 to 6 ns of the plan at ss_hot and ff_cold, and the starved delay stages overshoot
-both rails by 0.5 to 0.7 V, which the clock generator must lose. The
+committed cells, with the configuration's solver options for the clock generator rows (commit
+ce38479) and each bench's own earlier options for the others. SAMPLE lasts as long as the
+slower latch takes to decide, and the worst node of the clock generator stays within 0.1 V of
+the rails except at ss_cold, where a node inside the kit delay cell reaches 124 mV. The
 follower gain is 0.998 rather than the 0.9 to 0.99 of the plan, because each follower sits in its
 own well tied to its source.
 

@@ -56,8 +56,8 @@ Fix: 0.9u units, giving 44 mV at code 8 at tt.
 **SAMPLE 6.5 ns wide at ss_cold** with the first RC delay. Fix: a shorter resistor, later the
 starved-inverter delay.
 
-**"Timestep too small" at the end of SAMPLE pulses (open).** Runs stop where the delayed
-clock switches the edge-detector XOR at the end of a SAMPLE pulse. ngspice names a quiet node
+**"Timestep too small" at the end of SAMPLE pulses (first clock generator).** Runs stop where the
+delayed clock switches the edge-detector XOR at the end of a SAMPLE pulse. ngspice names a quiet node
 next to an ideal source (IBIAS, RST_N, CLK, BH), and a pin capacitance on IBIAS did not help. A
 slow ramp into a gate made the stops frequent: the 5 ns RC read by an inverter, or four starved
 inverters in a row. Copies of the DAC load with a floating inner node, or with drain and source
@@ -115,6 +115,127 @@ threshold from 45.0 to 39.0 mV, cshunt=1e-15 to 41.5 and 39.5 mV, trtol=20 and r
 33.7 mV. The configuration therefore sets `method=gear cshunt=1e-16`, with a 20 ns maximum step
 in every deck.
 
+**Self-timed SAMPLE: no pulse reached the latch.** The first self-timed clock generator formed
+its edge windows from three inv_1 each, about 50 ps at tt, and the XOR gates never pulled their
+outputs below 0.2 V, so SAMPLE never rose. Fix: a dlygate4sd1_1 and an inv_1 per window (about
+0.15 ns at tt, 0.2 ns at ss_cold).
+
+**Operating point ended in NaN.** With the self-timed clock generator, 10 of 50 threshold
+samples at ss_cold failed their operating point (gmin stepping, source stepping and the
+transient start all failed). The bench clock sat at mid-rail at t = 0, and the SAMPLE latch
+closes a loop through both latches' decisions whose only stable state is reset. Fix: the bench
+clocks start low, and every deck with a clock generator sets `.nodeset` on the SAMPLE latch
+(SQ at 0). All four samples retried with the nodeset found their operating point.
+
+**DAC cascode gate pumped above VDD12.** An on bit passed VBNC to its cascode gate through an
+NMOS alone. VBNC sits at 0.62 V at ss_cold, so that switch barely conducted, and the cascode gate
+of bit 3 was pumped to 1.24 V by the evaluations through its coupling to DN. Runs at ss_cold
+stopped where it floated. Fix: a transmission gate per bit. Of the 20 samples that had stopped
+or failed at ss_cold, 18 then ran through.
+
+**SAMPLE latch nodes kicked past the rails.** With a nand3_1 holding SQB, the rising SQ kicked
+SQB 0.15 V above VDD12 at ss_cold, and a nand2_2 for SQ made it 0.18 V. Fix: RSTB and DONEB are
+combined in an and2_1 ahead of a nand2_2 for SQB, with SQ on its bottom input. The clock
+generator bench then shows at most 0.12 V past a rail at ss_cold, inside the kit delay cell, and
+under 0.1 V at the other corners (listed in signoff/pending).
+
+**Stops at the start of a CLK edge.** After the solver and DAC fixes, the remaining stops fell
+at rising CLK edges, mid-edge, with the input inverter at its trip point and the rest of the
+circuit quiet. One such sample (9 at ss_cold) stopped with a 2 ns step limit and
+`abstol=1e-10`, and ran through with 0.5 ns bench clock edges instead of 0.2 ns, or with
+`vntol=1e-7`, each at the same iterations. A tighter truncation test (`trtol=3`) ran through
+at 28% more iterations. Partial fix: 0.5 ns clock edges on every bench (still
+sub-nanosecond), and `abstol=1e-10 vntol=1e-7` with a 2 ns step limit in every deck. Stops
+remain (open): threshold sample 12 at ss_cold, the 32-bit run at ff_cold, the tone runs at tt
+and ff_cold, 8-bit sample 10 and the threshold bench at the crossing sf (signoff/pending).
+
+**Stops in the solver: the cause.** Every remaining "timestep too small" was traced, with the
+kit's PSP 103 Verilog-A compiled by OpenVAF into a copy that prints its terminal voltages when
+its noise-node conductance goes out of range, and with `set ngdebug`, which names a NaN node:
+
+- The failing step starts from a good solution. Within it, the Newton iterate of a
+  regenerating latch diverges: at the stop of threshold sample 12 at ss_cold the cross-coupled
+  NMOS of the negative latch sat at Vgs = -89.6 kV and Vds = -5.5 kV. PSP 103 has no `$limit`,
+  so nothing pulls such an iterate back, and the model then returns NaN.
+- After a failed Newton solve ngspice cuts the step by 8 and tries again, but it keeps the
+  failed iterate as the previous solution. The built-in models predict their starting point
+  from their accepted states; OSDI models are evaluated at that previous solution, so every
+  retry starts from NaN and the step falls to its minimum. The node that the message names is
+  only the first NaN node in node order (a bench node), never the cause.
+- The divergence comes with a large step taken into a fast event: about 100 ps steps while a
+  latch decides (sample 12: 94 and 107 ps before the stop), or a 2 ns step into a clock edge
+  that has no breakpoint. A bench clock made of tanh edges, which sets no breakpoints, stopped
+  6 of 6 decks within their first edges; the PULSE clock stops rarely because every edge is a
+  breakpoint, after which ngspice restarts with a short step.
+- Options only change which steps are taken: `itl4=3` and `itl4=100` stop at the identical
+  time, Sparse 1.3 stops where KLU does, `method=trap` stopped 2 of the first 11 threshold
+  samples at ss_cold, `rshunt` moved stops, and `reltol=1e-4` ran 14 of 14 samples through at
+  2.4 times the iterations.
+
+Fix: the benches include benches/step_comb.inc, seven dummy PULSE sources on unconnected
+nodes that put a breakpoint every 0.1 ns from 0.05 to 2.75 ns after each CLK edge. ngspice
+restarts with a short step at each breakpoint, so no step longer than about 0.1 ns enters the
+clock inputs' switching or a decision, and the Newton iterates stay near the solution (3.6
+iterations a time point against about 7 before). Batches on the decks that signoff writes, with
+only the comb added: threshold sample 12 at ss_cold, 8-bit sample 10 at ss_cold and the 5 Mbps
+run at ff_cold, which all stopped before, ran to the end, and so did the same threshold sample
+with the comb at 0.2 ns spacing or with a 10 ns step limit. The comb costs iterations where the
+circuit was quiet: 1.43 times at tt (3 us of the 32-bit deck) and 1.57 times on the threshold
+sample, and 0.60 times at ff_cold, where the stops' rejected steps had cost more than the comb.
+`method=trap` with the comb took 14% fewer iterations on the threshold sample and moved its
+positive threshold by one ramp step (2.25 mV); the configuration keeps gear.
+
+**Tone run at ss_cold timed out.** With the comb, a receiver run over 16.5 us takes about 46
+minutes of one core, and the tone run at ss_cold, run by `signoff sim` beside twelve other
+runs on the eight cores, was ended by its 75-minute time-out before the pattern ended. Fix: the
+receiver benches of signoff/aparx.toml allow 150 minutes, three times a run on a free core.
+
+**CI ended by its two-hour limit.** The clean-clone CI run of commit c60c60f did not end within
+the 7,200 s that CI allows. Its sign-off run needed about 1,600 CPU minutes. The 50 samples of
+the 8-bit pattern took 56% of that, and the planted fault reruns a whole 32-bit run on one
+core after every other run has ended, because signoff checks faults last. With the tone runs
+queued behind the 8-bit samples, the last 40 minutes of such a run keep only one to four cores
+busy. Fix, in three steps, each checked in a clean-clone `.ci/run` (the first two were stopped
+part-way, once the next step was ready):
+
+- With the breakpoint comb in place, the trapezoidal method no longer stops. The run of commit
+  fa99e4e (trap, comb every 0.2 ns from 0.05 to 3.05 ns, 10 ns step limit) ended the 98 runs
+  that it reached before it was stopped for the next step, with no stop. The 32-bit run at tt
+  took 291,645 iterations instead of 426,055, a threshold sample 41,800 instead of 60,900.
+  Its sigma over the 50 threshold samples was 8.07 and 8.73 mV, against 8.04 and 8.83 mV with
+  gear.
+- `trtol=10` took about 7% fewer iterations, but it is not used. Against a reference run of
+  threshold samples 1 to 3 at ss_cold (gear, `reltol=1e-4`, `trtol=1`, the 0.1 ns comb and a
+  2 ns step limit, 178,000 iterations a sample), it moved single thresholds by up to 5.7 mV
+  (sample 1, positive latch: 57.35 against 63.08 mV) and lowered the 50-sample means by
+  1.9 mV, while gear and trap at the default trtol stayed within one 2.25 mV ramp step of the
+  reference. Its 7.48 mV sigma for the positive latch (run of commit 96411be) came from that
+  error, not from the circuit.
+- The configuration of commit dd17657 keeps trap at the default trtol with `abstol=1e-9` and
+  `vntol=1e-6`, which gave the reference's thresholds within one ramp step on the same three
+  samples (positive latch 62.05, 62.98 and 67.38 mV against 63.08, 60.79 and 65.30 mV), at
+  39,200 iterations a sample. The comb starts at 0.65 ns with one extra breakpoint at 0.25 ns,
+  because the clock source's own breakpoints at 0 and 0.5 ns already restart the step there
+  (3% fewer iterations), and every run ends 25 ns after its last RXD sample. In the CI run of
+  that commit the 32-bit run at tt took 274,899 iterations, a threshold sample 38,900 and an
+  8-bit sample 71,100, and no run stopped. The tone runs ended with 0 bit errors at every corner.
+
+The CPU seconds of an iteration are not steady on this machine: the 8-bit samples took 4.6 to
+4.75 ms an iteration in the run of commit fa99e4e, 5.9 to 7.3 ms in that of commit 96411be an
+hour later and about 7.8 ms in that of commit dd17657, always eight runs side by side, while
+vmstat showed 6 to 12% of the CPU time taken by the host. The CI time moves with that, and it
+stays over the 45 minutes that it must not pass (signoff/pending, ci_time).
+
+
+**Latch bench lost its code-8 hit.** Before the DAC transmission gates, latch_tb at tt found no
+code-8 hit within 100 mV and gave a step of 0.17 mV a code at ss_cold, because the floating
+cascode gates left the DAC current undefined. Fix: the transmission gates above; latch_tb runs
+at every locked and crossed corner since.
+
+**Fault patch no longer applied.** The transmission gates changed the lines around the DAC
+cascodes, so tests/faults/dac_on_inp_side.patch failed to apply. Fix: the patch was rebuilt from
+the new cell with the same six changes.
+
 **RC delay stages with a resistor on the sensing inverter.** An rppd that hung on the output of
 the inverter that senses the ramp moved its threshold at ss_cold, so the ramps ran 0.18 V past
 the rails and SAMPLE reached 6.3 ns. Fix: each resistor is driven by a second inverter, so the
@@ -168,14 +289,21 @@ an error.
 
 ## Planted faults
 
-**The DAC-side fault is not caught (open).** With the DAC moved to the INP-side node of both
-latches (tests/faults/dac_on_inp_side.patch), the 32-bit run at tt completed in the sign-off run
-of 2026-12-20 with 0 bit errors and a 30.0 ns delay, the same figures as the receiver itself, so
-row function_typical does not fail. The earlier run of this fault had stopped at 0.78 us, which
-hid this. The threshold bench at tt with the patch applied (`signoff sim signoff/aparx.toml
-threshold --corner tt --samples 0` on a patched copy) fails because the positive latch already
-reports a hit before its ramp starts, so the bug does turn the threshold negative as intended.
-The receiver still decodes because the decoder holds RXD when both latches hit, which they now
-do between pulses, and each pulse still makes exactly one latch hit. This fault therefore cannot
-fail row function_typical. A row on the thresholds would catch it, but those rows fail already,
-and a fault must turn a passing item into a failing one.
+**The DAC-side fault was not caught.** With the DAC moved to the INP-side node of both latches
+(the first tests/faults/dac_on_inp_side.patch), the 32-bit run at tt completed in the sign-off
+run of 2026-12-20 with 0 bit errors and a 30.0 ns delay, the same figures as the receiver
+itself, so row function_typical did not fail. Both thresholds had changed sign, so both latches
+hit between pulses, the decoder held RXD, and each pulse still made exactly one latch hit. With
+the self-timed clock generator that faulted run stopped with "timestep too small" at 8.35 us; a
+local `signoff sim` counted the stopped row as failed, but the clean-clone CI run did not count
+the fault as caught ("no item of spec:function_typical went from pass to fail"), and a stop is
+not a figure anyway. Fix: the patch now moves the DAC of the positive latch alone, as the plan
+has it. It appends to cells/rx_core.spice a copy of the latch with the DAC on DP (signoff takes
+only the listed subcircuit from cells/latch.spice, so a copy there was dropped) and points XLP
+at it. The negative latch keeps its threshold, so after a negative pulse RXD returns high as
+soon as the tail of the pulse is above the faulted latch's negative threshold: in the faulted
+32-bit run at tt, before the comb, RXD went low at 2.827 us and back high at 3.152 us, where the
+pattern holds it low until 4.3 us. That run still stopped in the solver at 11.65 us. With the
+breakpoint comb the faulted run at tt ends with 7 bit errors, so row function_typical fails on a
+figure (`signoff sim signoff/aparx.toml prbs --corner tt --samples 0` on a patched copy of the
+files of commit f2ec38f), while the receiver itself decodes the same pattern without error.
