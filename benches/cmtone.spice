@@ -5,7 +5,6 @@ Aparx receiver, 32-bit pattern at ratio 9.9 with a 2 Vpp 1 MHz common-mode tone
 .include $ROOT/benches/patterns/prbs32.inc
 .include $ROOT/benches/bus.inc
 .include $ROOT/benches/receiver.inc
-.include $ROOT/benches/step_comb.inc
 
 * ratio 9.9, HYSP 10, HYSN 8
 .param d0=1 d1=0 d2=1 d3=0
@@ -16,7 +15,7 @@ Aparx receiver, 32-bit pattern at ratio 9.9 with a 2 Vpp 1 MHz common-mode tone
 * on every bit edge, so pulses of both polarities meet both peaks in one run.
 VCM cm 0 SIN(0 1 1MEG 0 0 {90 - 360 * 1e6 * tfirst})
 
-.tran 0.1n {tstop} 0 10n
+.tran 0.1n {tstop} 0 2n
 
 .control
 set num_threads=1

@@ -5,7 +5,6 @@ Aparx receiver, 8-bit pattern at ratio 14.9, code 8 on both latches
 .include $ROOT/benches/patterns/pattern8.inc
 .include $ROOT/benches/bus.inc
 .include $ROOT/benches/receiver.inc
-.include $ROOT/benches/step_comb.inc
 
 * ratio 14.9, HYSP 8, HYSN 8
 .param d0=0 d1=1 d2=0 d3=1
@@ -13,7 +12,7 @@ Aparx receiver, 8-bit pattern at ratio 14.9, code 8 on both latches
 .param hn0=0 hn1=0 hn2=0 hn3=1
 VCM cm 0 0
 
-.tran 0.1n {tstop} 0 10n
+.tran 0.1n {tstop} 0 2n
 
 .control
 set num_threads=1

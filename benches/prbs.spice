@@ -5,7 +5,6 @@ Aparx receiver, 32-bit pattern at 2 Mbps, ratio 4.9
 .include $ROOT/benches/patterns/prbs32.inc
 .include $ROOT/benches/bus.inc
 .include $ROOT/benches/receiver.inc
-.include $ROOT/benches/step_comb.inc
 
 * ratio 4.9, HYSP 15, HYSN 8
 .param d0=0 d1=0 d2=0 d3=0
@@ -13,7 +12,7 @@ Aparx receiver, 32-bit pattern at 2 Mbps, ratio 4.9
 .param hn0=0 hn1=0 hn2=0 hn3=1
 VCM cm 0 0
 
-.tran 0.1n {tstop} 0 10n
+.tran 0.1n {tstop} 0 2n
 
 .control
 set num_threads=1

@@ -8,11 +8,7 @@ VSUP12 vdd12 0 {vdd}
 IREF 0 ibias_src 5u
 VIBM ibias_src ibias 0
 
-* 20 MHz clock with 0.5 ns edges through 100 ohm, rising edges centred on 50 ns, 100 ns, ...
-* CLK is low at the operating point: a clock input at mid-rail left the operating point of the
-* inverter chains in the clock generator undecided (NaN).
-VCLK clk_src 0 PULSE(0 {vdd} 49.75n 0.5n 0.5n 24.5n 50n)
-RCLK clk_src clk 100
+.include $ROOT/benches/clock.inc
 
 * reset held for 200 ns
 VRST rst_src 0 PWL(0 0 200n 0 200.2n {vdd})

@@ -4,10 +4,7 @@ Aparx latch thresholds at code 8, slow ramps at the follower input
 VSUP33 vdd33 0 {vdd33}
 VSUP12 vdd12 0 {vdd}
 IREF 0 ibias 5u
-* 20 MHz clock with 0.5 ns edges, low at the operating point (rising edges centred on 50 ns, ...)
-VCLK clk_src 0 PULSE(0 {vdd} 49.75n 0.5n 0.5n 24.5n 50n)
-RCLK clk_src clk 100
-.include $ROOT/benches/step_comb.inc
+.include $ROOT/benches/clock.inc
 
 * differential ramp around the tap level, through the tap resistance at ratio 14.9:
 * 0 to +90 mV from 0.2 to 1.2 us, then 0 to -90 mV from 1.3 to 2.3 us (2.25 mV per decision)
@@ -32,7 +29,7 @@ CSTROBE strobe 0 20f
 CHITP hitp 0 12f
 CHITN hitn 0 12f
 
-.tran 0.1n 2.3u 0 10n
+.tran 0.1n 2.3u 0 2n
 
 .control
 set num_threads=1
