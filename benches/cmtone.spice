@@ -1,8 +1,8 @@
-Aparx receiver, 32-bit pattern at ratio 9.9 with a 2 Vpp 1 MHz common-mode tone
+Aparx receiver, pulses of both polarities on a 2 Vpp 1 MHz common-mode tone at ratio 9.9
 .include $ROOT/cells/divider.spice
 .include $ROOT/cells/rx_core.spice
 .include $ROOT/cells/aparx_rx.spice
-.include $ROOT/benches/patterns/prbs32.inc
+.include $ROOT/benches/patterns/cmtone.inc
 .include $ROOT/benches/bus.inc
 .include $ROOT/benches/receiver.inc
 
@@ -11,8 +11,9 @@ Aparx receiver, 32-bit pattern at ratio 9.9 with a 2 Vpp 1 MHz common-mode tone
 .param hp0=0 hp1=1 hp2=0 hp3=1
 .param hn0=0 hn1=0 hn2=0 hn3=1
 
-* The tone period is two bits. Started at its peak on a bit edge, it puts one of its two peaks
-* on every bit edge, so pulses of both polarities meet both peaks in one run.
+* The tone period is two bits and its peak is on the first bit edge, so the first five bits put
+* pulses of both polarities on both peaks. The half-bit pause then moves every later edge onto a
+* zero crossing, and the same five bits put both polarities on both slopes.
 VCM cm 0 SIN(0 1 1MEG 0 0 {90 - 360 * 1e6 * tfirst})
 
 .tran 0.1n {tstop} 0 2n
