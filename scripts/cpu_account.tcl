@@ -6,7 +6,19 @@
 #         build/signoff/aparx/spec after a sign-off run
 # Prints one line per bench and corner (mismatch samples of a corner together) and a total.
 
-namespace eval cpu {}
+namespace eval cpu {
+    # budget per simulated microsecond on an idle core: {iterations cpu_seconds}
+    # Benches of rx_core with the bias and clock generator get half of the whole receiver's.
+    variable budget [dict create threshold {6000 10} receiver {12000 20}]
+}
+
+proc cpu::budget_of {bench} {
+    variable budget
+    if {[dict exists $budget $bench]} {
+        return [dict get $budget $bench]
+    }
+    return [dict get $budget receiver]
+}
 
 proc cpu::fail {message} {
     puts stderr "cpu_account: $message"
@@ -103,14 +115,18 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {cpu::account [lindex $argv 0]} groups]} {
         cpu::fail $groups
     }
-    puts [format "%-10s %-8s %5s %9s %12s %10s %12s" bench corner runs sim_us iterations/us cpu_s cpu_s/us]
+    puts [format "%-10s %-8s %5s %9s %12s %10s %12s %12s %10s %14s" bench corner runs sim_us \
+        iterations/us cpu_s cpu_s/us iterations/run cpu_s/run budget/us]
     set all_seconds 0.0
     dict for {key value} $groups {
         lassign $key bench corner
         lassign $value runs iterations seconds simulated
         set us [expr {$simulated * 1e6}]
-        puts [format "%-10s %-8s %5d %9.2f %12.0f %10.1f %12.2f" $bench $corner $runs $us \
-            [expr {$iterations / $us}] $seconds [expr {$seconds / $us}]]
+        lassign [cpu::budget_of $bench] budget_iterations budget_seconds
+        puts [format "%-10s %-8s %5d %9.2f %12.0f %10.1f %12.2f %12.0f %10.1f %14s" $bench $corner \
+            $runs $us [expr {$iterations / $us}] $seconds [expr {$seconds / $us}] \
+            [expr {double($iterations) / $runs}] [expr {$seconds / $runs}] \
+            "$budget_iterations/$budget_seconds"]
         set all_seconds [expr {$all_seconds + $seconds}]
     }
     puts [format "ngspice CPU, all runs: %.1f minutes" [expr {$all_seconds / 60.0}]]

@@ -205,8 +205,8 @@ test threshold-2 {a missing table fails the thresholds} -body {
 
 test cpu-1 {iterations and CPU seconds per simulated microsecond, samples of a corner together} -body {
     lassign [run_script cpu_account.tcl [file join $cases cpu_runs]] code output
-    list $code [regexp -line {^prbs +tt +1 +2.00 +10000 +40.0 +20.00$} $output] \
-        [regexp -line {^threshold +ss_cold +2 +1.00 +4000 +12.0 +12.00$} $output] \
+    list $code [regexp -line {^prbs +tt +1 +2.00 +10000 +40.0 +20.00 +20000 +40.0 +12000/20$} $output] \
+        [regexp -line {^threshold +ss_cold +2 +1.00 +4000 +12.0 +12.00 +2000 +6.0 +6000/10$} $output] \
         [regexp -line {^ngspice CPU, all runs: 0.9 minutes$} $output]
 } -result {0 1 1 1}
 
@@ -241,6 +241,34 @@ test pattern-1 {the committed patterns are those the generator writes} -body {
     }
     set differ
 } -result {}
+
+test pattern-3 {the tone pattern puts both polarities on both tone peaks and both zero crossings} -body {
+    set pattern [rxmeasure::read_pattern [file join $root benches patterns cmtone.txt]]
+    set first [lindex [dict get $pattern edges] 0]
+    set seen {}
+    foreach pulse [dict get $pattern pulses] {
+        lassign $pulse start polarity
+        # tone phase in degrees, peak on the first bit edge
+        set phase [expr {fmod(90.0 + 0.36 * ($start - $first), 360.0)}]
+        set quadrant [expr {int(round($phase / 90.0)) % 4}]
+        if {abs($phase - 90.0 * round($phase / 90.0)) > 10.0} {
+            error "pulse at $start ns sits at $phase degrees"
+        }
+        lappend seen "$polarity@[expr {$quadrant * 90}]"
+    }
+    lsort -unique $seen
+} -result {-1@0 -1@180 -1@270 -1@90 1@0 1@180 1@270 1@90}
+
+test pattern-4 {a charged pattern starts at the dense-traffic baseline before its first pulse} -body {
+    set channel [open [file join $root benches patterns pattern8.inc]]
+    set text [read $channel]
+    close $channel
+    regexp -line {^\.ic v\(padh\)=(\S+) v\(padl\)=(\S+)$} $text -> high low
+    # negative pulse first, at 300 ns: 0.167 V between the pads by the impulse model of 130 ns
+    # and 35 ns pulses of 2.2 V every 500 ns behind 3.25 us
+    set level [expr {($high - $low) * exp(-300.0 / 3250.0)}]
+    list [near $level 0.167 0.002] [expr {$high > 0 && $low < 0}]
+} -result {1 1}
 
 test pattern-2 {the 32-bit pattern has eight pulses of each polarity on eight phases} -body {
     set pattern [rxmeasure::read_pattern [file join $root benches patterns prbs32.txt]]
