@@ -1,5 +1,6 @@
 # Aparx receive front end
 #   make          the receiver on the 32-bit pattern at the typical corner
+#   make rtl      the decoder's vvp for d_cosim, build/decoder.vvp
 #   make test     measurement tests, then signoff run on every configuration in signoff/
 #   make records  the recorded runs of the design review (doc/design_review.rst)
 #   make cpu      iterations and CPU seconds per simulated microsecond of the last sign-off run
@@ -8,22 +9,31 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold
 
-.PHONY: all sim patterns test unit signoff cpu records stress thresholds divider-vgs power-seq crossed clean
+.PHONY: all rtl sim patterns test unit signoff cpu records stress thresholds divider-vgs power-seq decoder-delay crossed clean
 
 all: sim
 
-sim:
+# every receiver deck runs the decoder from this file (benches/decoder_rtl.inc)
+RTL := rtl/decoder.sv rtl/decoder_cosim.sv
+
+rtl: build/decoder.vvp
+
+build/decoder.vvp: $(RTL)
+	@mkdir -p build
+	iverilog -g2012 -Wall -s decoder_cosim -o $@ $(RTL)
+
+sim: rtl
 	$(SIGNOFF) sim signoff/aparx.toml prbs --corner tt --samples 0
 
 patterns:
 	tclsh scripts/gen_pattern.tcl benches/patterns
 
-test: unit signoff
+test: rtl unit signoff
 
 unit:
 	tclsh tests/run.tcl
 
-signoff:
+signoff: rtl
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -31,10 +41,10 @@ signoff:
 cpu:
 	tclsh scripts/cpu_account.tcl build/signoff/aparx/spec
 
-records: stress thresholds divider-vgs power-seq crossed
+records: stress thresholds divider-vgs power-seq decoder-delay crossed
 
 # R1: 21 alternating bits then two zeros at ratio 4.9, every corner
-stress:
+stress: rtl
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim records/records.toml stress --corner $$corner --samples 0 || exit 1; \
 	done
@@ -54,6 +64,10 @@ power-seq:
 	for corner in tt ff_cold; do \
 	  $(SIGNOFF) sim records/bias.toml power_seq --corner $$corner || exit 1; \
 	done
+
+# STROBE to RXD delay of the decoder cell at tt
+decoder-delay: rtl
+	$(SIGNOFF) sim records/decoder.toml decoder_delay --corner tt
 
 # Block benches at the crossed corners of the specification's ranges
 CROSSED := ff_hot_low,ff_cold_rcwcs,ss_cold_rcbcs,ss_hot_rcbcs,ss_cold_high,sf_typ,fs_typ

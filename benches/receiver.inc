@@ -3,6 +3,7 @@
 
 VSUP33 vdd33 0 {vdd33}
 VSUP12 vdd12 0 {vdd}
+.csparam supply={vdd}
 
 * bias reference pushed into IBIAS, through an ammeter for the power figure
 IREF 0 ibias_src 5u
@@ -39,6 +40,9 @@ RHN0 hn0_src hysn0 1k
 RHN1 hn1_src hysn1 1k
 RHN2 hn2_src hysn2 1k
 RHN3 hn3_src hysn3 1k
+
+* decoder RTL for the d_cosim instance
+.include $ROOT/benches/decoder_rtl.inc
 
 XDUT PADH PADL clk rst_n div0 div1 div2 div3 hysp0 hysp1 hysp2 hysp3
 + hysn0 hysn1 hysn2 hysn3 ibias rxd vdd33 vdd12 0 aparx_rx

@@ -21,6 +21,15 @@ set wr_vecnames
 save bh bl rxd vdd33 vdd12 ibias vsup33#branch vsup12#branch vibm#branch
 run
 rusage all
+
+* RXD must fall and rise again. A decoder vvp that leaves RXD still draws at most a warning from
+* d_cosim, so these measures fail the run instead.
+let rxd_low = 0.1 * supply
+let rxd_high = 0.9 * supply
+meas tran rxd_first_fall when v(rxd)=$&rxd_low fall=1
+meas tran rxd_next_rise when v(rxd)=$&rxd_high rise=1 from=$&rxd_first_fall
+let rxd_moved_ns = (rxd_next_rise - rxd_first_fall) * 1e9
+
 let vbus = v(bh) - v(bl)
 let rxd = v(rxd)
 let vdd33 = v(vdd33)

@@ -141,6 +141,16 @@ that made them. A run that has not been made yet says so.
        runs after every other run, so a whole 32-bit run on one core is always the last part
        of CI.
      - the CPU account in the README; rows cpu_32bit_run and ci_time in signoff/pending
+   * - F8
+     - Cost of the full chain: the decoder's 124 kit-cell transistors are evaluated in every
+       Newton iteration of every receiver run, although they add almost no time points.
+     - serious
+     - The decoder is rtl/decoder.sv, run in every receiver deck through d_cosim with Icarus
+       behind bridges that carry the kit flop's pin loads and the kit-cell decoder's STROBE to
+       RXD delay, with ``set xtrtol=7`` in the configuration so that the XSPICE devices leave
+       trtol at its default.
+     - recorded run below (both decoders on the 32-bit pattern at tt);
+       ``make decoder-delay``
 
 Recorded runs
 -------------
@@ -212,6 +222,45 @@ Crossed corners (``make crossed``, records/crossed.toml)
    spread but under no limit, ff_hot_low puts the follower common mode at 0.60 V (0.71 to 0.87 V
    at the locked corners). The passive corners change nothing but the divider, because bias,
    latch and clock generator hold no rppd.
+
+F8, decoder through d_cosim (``signoff sim signoff/aparx.toml prbs --corner tt --samples 0``)
+   The kit-cell run used the files of commit 34addc7 and the d_cosim run those of the commit
+   that brought the d_cosim decoder. Both had the breakpoint comb of commit 4af81a9 added to the
+   prbs deck in a scratch copy,
+   because without it the kit-cell run stops at 2.90 us and the d_cosim run at 149.9 ns
+   (doc/failures.md, "Decoder"). Both decode the pattern without error. RXD crosses VDD12/2
+   16 times after reset in each run, and every d_cosim edge comes earlier, by 6.8 to 24.2 ps
+   (12.6 ps on average for falling edges and 15.4 ps for rising ones). About 8 ps of that is
+   STROBE itself, which reaches mid-supply 7.6 ps sooner with one flop's clock pin as its load
+   than with the three kit flops (decoder bench on both decoders). The rest comes from the step
+   limit, to which the kit cells are more sensitive: from a 10 ps to a 0.5 ns limit the
+   kit-cell delay reads 27 ps more and the d_cosim one 16 ps more, and the receiver's steps near
+   a strobe lie between those limits.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - decoder
+        - delay (ns)
+        - power (mW)
+        - iterations / us
+        - CPU s / us
+      * - kit cells, 426 transistors in the receiver
+        - 26.63
+        - 0.2763
+        - 18458
+        - 78.9
+      * - d_cosim, 302 transistors
+        - 26.62
+        - 0.2732
+        - 18174
+        - 54.3
+
+   The CPU figures are from ``make cpu`` on the two run folders, one thread each, on a host that
+   was running other simulations at the same time. The d_cosim run takes 0.69 of the CPU time at
+   98.5% of the iterations, so the saving is the decoder's share of every iteration. The decoder
+   bench gives a STROBE to RXD delay of 302 ps on both edges for the d_cosim decoder, against 296
+   ps (rising) and 308 ps (falling) for the kit-cell one.
 
 F4, clock generator bench (``signoff sim records/latch.toml clockgen_tb --corner CORNER``)
    With the self-timed clock generator, both latches at a 10 mV input and the options above:

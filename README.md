@@ -6,9 +6,10 @@ body-electronics microcontroller: a positive pulse sets RXD and a negative one c
 bus is scaled down by an rppd divider, lifted into the 1.2 V domain by an hv PMOS follower pair,
 and decided by two StrongArm latches with current-injection hysteresis DACs, clocked on both edges
 of a 20 MHz clock. SAMPLE starts a short window after each clock edge and ends as soon as
-both latches have decided. This is the first cut on transistors, simulated as schematics. The
-solver options of every deck (`method=trap cshunt=1e-16 abstol=1e-9 vntol=1e-6`) are set
-once, in signoff/aparx.toml, every deck limits the time step to 10 ns, and every receiver deck
+both latches have decided. The decoder behind the latches is SystemVerilog (rtl/decoder.sv),
+which every receiver deck runs through ngspice's d_cosim with Icarus. This is the first cut on
+transistors, simulated as schematics. The solver options of every deck
+(`method=trap cshunt=1e-16 abstol=1e-9 vntol=1e-6`) are set once, in signoff/aparx.toml, every deck limits the time step to 10 ns, and every receiver deck
 includes a breakpoint comb that keeps steps short from 0.25 to 3.45 ns after each clock
 edge, because a longer step into a decision let ngspice stop with "timestep too small"
 (doc/failures.md).
@@ -40,7 +41,7 @@ figures come from the clean-clone `.ci/run` of commit dd17657 (CI).
 | bit errors with the 1 MHz tone, ratio 9.9 | 0 | 0 | 0 | 0 | 0 | met |
 | stretch: bit errors at 5 Mbps | 0 | 0 | 0 | 0 | 0 | met, printed |
 | model threshold against the core | 6 mV | model not built | | | | open |
-| decoder bench, slack and routing | 0 failures, slack 0 | SystemVerilog decoder not built | | | | open |
+| decoder bench, slack and routing | 0 failures, slack 0 | decoder bench and flow not built | | | | open |
 
 Every open row is listed with its reason in `signoff/pending`. The positive latch meets its
 sigma row in this run, but only just: a threshold is resolved to one 2.25 mV ramp step, and the
@@ -61,15 +62,19 @@ the CI run of commit dd17657.
 ## Commands
 
     make          # the receiver on the 32-bit pattern at the typical corner (about 25 minutes)
+    make rtl      # the decoder's vvp for d_cosim (build/decoder.vvp), made first by make and make test
     make test     # measurement tests, then signoff run on every configuration in signoff/
     make cpu      # the CPU account of the last sign-off run
 
 `make records` makes the recorded runs of the design review (doc/design_review.rst).
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45,
-the IHP SG13G2 kit under `$PDK_ROOT` and Tcl 8.6. The plot script also needs matplotlib. Only a
-last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything
-that failed is on the list of open items in `signoff/pending`, which CI prints.
+Icarus Verilog 13 built with libvvp (`iverilog` on PATH), the IHP SG13G2 kit under `$PDK_ROOT`
+and Tcl 8.6. Debian's iverilog package has no libvvp, which d_cosim loads, so CI stops with a
+message when `iverilog` is missing instead of installing it. The plot script also needs
+matplotlib. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
+means that everything that failed is on the list of open items in `signoff/pending`, which CI
+prints.
 
 ## CPU account
 
@@ -106,6 +111,12 @@ takes 38,900 iterations and an 8-bit sample 71,100. The receiver holds 426 PSP t
 107 time points of about 4 iterations each, most of them inside the breakpoint comb that keeps
 the solver from the stops of doc/failures.md.
 
+The decoder now runs from its RTL through d_cosim, which leaves 302 transistors in the
+receiver. On the 32-bit run at tt, both with the breakpoint comb, that took 54.3 CPU s per
+simulated microsecond against 78.9 for the kit-cell decoder, at 18,174 against 18,458
+iterations per microsecond (doc/design_review.rst, F8). The XSPICE devices would set trtol to 1
+for the whole circuit, so the configuration sets `xtrtol` back to 7.
+
 In the CI run of commit dd17657 the 32-bit runs and the threshold samples had ended after 32
 minutes, the 8-bit samples after 84, and the tone and 5 Mbps runs after 108 minutes. signoff
 queues the tone runs behind the 8-bit samples and then reruns the 32-bit run at tt alone for
@@ -121,10 +132,12 @@ on the loaded one (spec check 6,447 s, faults check 1,182 s), against the 30 min
 | path | contents |
 |---|---|
 | cells/ | one block a file: divider_side, level_shifter, divider, buffer, bias, latch, clockgen, decoder, rx_core, aparx_rx |
+| rtl/ | the decoder in SystemVerilog and its d_cosim top level |
 | benches/ | ngspice decks of the rows (prbs, prbs5m, cmtone, pattern8, threshold), block benches, the bench bus |
 | benches/patterns/ | pulse patterns written by `scripts/gen_pattern.tcl` (`make patterns`) |
 | scripts/ | pattern generator and the measurement scripts that the benches run after ngspice |
 | signoff/ | the locked limits, the configuration and the open items |
 | records/ | configurations of the block benches and recorded runs |
 | tests/ | tests of the measurement scripts, with their cases, and the planted faults |
+| build/ | the decoder's vvp and signoff's run folders, never committed |
 | doc/ | datasheet, design review, design failures |

@@ -30,9 +30,9 @@ the kit's models, junction areas and estimated wire loads.
 | HYSP[3:0], HYSN[3:0] | in, static | 1.2 V CMOS | threshold codes of the positive and negative latch |
 | RXD | out | 1.2 V CMOS | received data, 1 after reset, drives 50 fF |
 
-Pad protection is outside this IP. The first-cut decoder is made of kit standard cells in SPICE.
-It has the set, clear and hold of the plan and its reset synchroniser, but not yet the internal
-flag for a sample in which both latches hit, which comes with the SystemVerilog decoder.
+Pad protection is outside this IP. The decoder is SystemVerilog (rtl/decoder.sv). Besides the
+set, clear and hold and the reset synchroniser it has an internal CONFLICT flag, high for one
+strobe period after a sample in which both latches hit, which is not a pin.
 
 ## Results
 

@@ -257,6 +257,35 @@ on the synchroniser input has an inner node held only by a diode-connected NMOS,
 stalled on it (it named a pad node as the culprit). Fix: the flop input is tied straight to
 VDD12.
 
+**The vvp path in the decoder cell stayed literal.** With `sim_args=["$ROOT/build/decoder.vvp"]`
+in cells/decoder.spice, signoff copied the line as it was, ngspice read it as
+`$root/build/decoder.vvp`, Icarus printed "Unable to open input file" and d_cosim warned of
+mismatched input counts (4/0). signoff resolves `$ROOT` only in deck lines, where it also links
+the vvp into the run folder. Fix: the d_cosim model lives in benches/decoder_rtl.inc, which
+benches/receiver.inc includes, and the cell refers to it by name.
+
+**Time reversal at every strobe with a 1 ps d_cosim delay.** To keep the decoder's timing in the
+cell, a d_buffer there carried the delay and the d_cosim model had `delay=1p`. At every STROBE
+edge ngspice then rejected a step and went back about 8 ps behind the time that Icarus had
+already reached ("XSPICE time is behind vtime", "time reversal in Icarus Shim VPI"). Fix: the
+d_cosim model carries the delay itself (237 ps), which keeps its output events ahead of any
+step that ngspice takes back near an edge.
+
+**The kit-cell delay depended on the step limit.** The STROBE to RXD delay of the kit-cell
+decoder read 323 ps (rising) and 335 ps (falling) with a 0.5 ns step limit, 304 and 313 ps with
+50 ps, and 296 and 308 ps with 10 ps or 2 ps. The d_cosim delay is set from the converged
+figures, and benches/decoder_delay.spice keeps the 10 ps limit.
+
+**The receiver decks stop at 149.9 ns at tt without the kit-cell decoder.** On the files of
+commit 34addc7 (2 ns step limit, no breakpoint comb) the 32-bit run at tt stops with "timestep
+too small" at 2.90 us with the kit-cell decoder, and at 149.9 ns, 0.15 ns into a rising CLK
+edge, with the d_cosim decoder. The same deck with the decoder replaced by its four pin
+capacitors and a resistor on RXD, without any XSPICE device, stops at the same instant, so the
+stop comes from the circuit's step sequence and not from d_cosim, as in the clock-edge stops of
+review finding F7. With trtol at 1 (no `xtrtol`) the d_cosim deck passed 155 ns, and with the
+breakpoint comb of commit 4af81a9 it ran the whole pattern. The comparison of the two decoders
+in doc/design_review.rst (F8) was made with that comb in both decks.
+
 ## Bias and buffer
 
 **VBNC did not fit under 1.08 V.** Stacked diodes put the cascode gate near 1.2 V at ss_cold.
