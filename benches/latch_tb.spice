@@ -9,8 +9,8 @@ VCLK clks 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
 RCLK clks clk 200
 XCG clk decp decn sample strobe vdd 0 clockgen
 XCG2 clk dec0 dec15 sample2 strobe2 vdd 0 clockgen
-* SAMPLE latches reset at the operating point, which the search could otherwise fail to find
-.nodeset v(xcg.sq)=0 v(xcg2.sq)=0
+* state bits Q at 0 (QB high) at the operating point, which the search could otherwise fail to find
+.nodeset v(xcg.qb)={vdd} v(xcg2.qb)={vdd}
 
 * DAC reference, one unit cell's worth of current into each diode
 I1 vdd vbn 2.5u

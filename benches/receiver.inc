@@ -47,9 +47,10 @@ RHN3 hn3_src hysn3 1k
 XDUT PADH PADL clk rst_n div0 div1 div2 div3 hysp0 hysp1 hysp2 hysp3
 + hysn0 hysn1 hysn2 hysn3 ibias rxd vdd33 vdd12 0 aparx_rx
 
-* The SAMPLE latch starts reset. Its loop through the latch decisions has no other stable
-* state, but the operating point search could fail (NaN) on the way to it.
-.nodeset v(xdut.xclk.sq)=0
+* The state bit Q of the clock generator starts at 0 (QB high). Its loop through the latch
+* decisions has no other stable state, but the operating point search could fail (NaN) on the
+* way to it.
+.nodeset v(xdut.xclk.qb)={vdd}
 
 * microcontroller input and trace
 CRXD rxd 0 50f

@@ -22,8 +22,8 @@ VHYS1 hys1 0 {vdd}
 XCORE taph tapl outp outn sample 0 0 0 hys1 0 0 0 hys1 vbn vbnc hitp hitn decp decn vdd12 0 rx_core
 XBIAS ibias outp outn vbn vbnc vdd33 vdd12 0 bias
 XCLK clk decp decn sample strobe vdd12 0 clockgen
-* SAMPLE latch reset at the operating point, which the search could otherwise fail to find
-.nodeset v(xclk.sq)=0
+* state bit Q at 0 (QB high) at the operating point, which the search could otherwise fail to find
+.nodeset v(xclk.qb)={vdd}
 * decoder flops on STROBE and the HIT wires
 CSTROBE strobe 0 20f
 CHITP hitp 0 12f

@@ -1,61 +1,72 @@
 * Aparx clock generator: SAMPLE at both CLK edges, ended by the latch decisions, and STROBE
 .subckt clockgen CLK DECP DECN SAMPLE STROBE VDD12 VSS
 
-* input buffer
-* inv_1: light load on the clock source
-XIN1 CLKB CLK VDD12 VSS sg13g2_inv_1
-XIN2 CLKT CLKB VDD12 VSS sg13g2_inv_1
+* Inverters and transmission gates only: every node is driven by an inverter, or through a gate
+* that is on, at every edge, so no node is left between two series devices that are both off.
 
-* edge windows: T3 is CLKT delayed and inverted, T6 is T3 delayed and inverted
-* Each pair is equal for one window after an edge. dlygate4sd1_1 (four minimum inverters) and
-* inv_1 give about 0.15 ns at tt, several times the two gate delays that the set-reset latch
-* needs to flip, with every inner edge driven by a plain inverter.
-XCH1 T2 CLKT VDD12 VSS sg13g2_dlygate4sd1_1
-XCH2 T3 T2 VDD12 VSS sg13g2_inv_1
-XCH3 T5 T3 VDD12 VSS sg13g2_dlygate4sd1_1
-XCH4 T6 T5 VDD12 VSS sg13g2_inv_1
+* clock input
+XCK CLKB CLK VDD12 VSS sg13g2_inv_1
 
-* limit window: RSTB low while CLKT and T3 are equal (XOR as nor2 and a21oi)
-* A latch that has not decided by the next CLK edge is reset here, before the set window.
-XRW1 RNOR CLKT T3 VDD12 VSS sg13g2_nor2_1
-XRW2 RSTB CLKT T3 RNOR VDD12 VSS sg13g2_a21oi_1
-* set window: SETB low while T3 and T6 are equal, right after the limit window
-XSW1 SNOR T3 T6 VDD12 VSS sg13g2_nor2_1
-XSW2 SETB T3 T6 SNOR VDD12 VSS sg13g2_a21oi_1
+* decision: DONE = DECP AND DECN
+* DECP high passes DECN, DECP low ties DONE to VSS.
+* 0.5u NMOS and 0.75u PMOS in the pass gates: one inverter and four pass-gate inputs on DONE
+* inv_2: the falling DECP kicks DECPB below VSS through the gate-drain capacitance, by 115 mV at
+* ss_cold with an inv_1 and 95 mV with this one
+XDI DECPB DECP VDD12 VSS sg13g2_inv_2
+XDN1 DONE DECP DECN VSS sg13_lv_nmos w=0.5u l=0.13u
+XDP1 DONE DECPB DECN VDD12 sg13_lv_pmos w=0.75u l=0.13u
+XDN2 DONE DECPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDB DONEB DONE VDD12 VSS sg13g2_inv_1
 
-* decision: DONEB low when both latches have decided
-* nand2_2: its drain capacitance holds DONEB within the rails against the kick of the fast DEC
-* edges and of the next gate's input
-XDN DONEB DECP DECN VDD12 VSS sg13g2_nand2_2
+* state bit Q: follows CLK while DONE is high, holds while DONE is low
+* 0.5u NMOS and 0.75u PMOS: the inv_2 input on Q
+XLN1 Q DONE CLK VSS sg13_lv_nmos w=0.5u l=0.13u
+XLP1 Q DONEB CLK VDD12 sg13_lv_pmos w=0.75u l=0.13u
+* inv_2 for QB and QT: each drives the SAMPLE driver's gates through the XOR, and the charge that
+* node shares with it at a CLK edge bumps it by 0.24 V at ff_cold with an inv_1
+XQB QB Q VDD12 VSS sg13g2_inv_2
+* 0.3u/0.13u: weak hold, which CLK overrides in the gate delay between DONE and DONEB
+XQFN QF QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XQFP QF QB VDD12 VDD12 sg13_lv_pmos w=0.3u l=0.13u
+XLN2 Q DONEB QF VSS sg13_lv_nmos w=0.5u l=0.13u
+XLP2 Q DONE QF VDD12 sg13_lv_pmos w=0.75u l=0.13u
+* The XOR takes its copy of Q from QT, not QF. Both of its pass gates conduct for a gate delay at
+* every CLK edge, which shorts its two inputs, and on the weak hold that could flip Q.
+XQT QT QB VDD12 VSS sg13g2_inv_2
 
-* SAMPLE set-reset latch: set by SETB, reset by RSTB or DONEB
-* SAMPLE ends as soon as both latches have decided, so no delay line sets its width and every
-* gate input in this block sees a sharp edge.
-* SQ sits on the bottom input of the nand2_2, furthest from SQB, and SQB has the drains of a
-* nand2_2: with a nand3_1 the two nodes kicked each other up to 0.15 V past VDD12 at ss_cold.
-XSR1 SQ SETB SQB VDD12 VSS sg13g2_nand2_1
-XSR2 RESETB RSTB DONEB VDD12 VSS sg13g2_and2_1
-XSR3 SQB RESETB SQ VDD12 VSS sg13g2_nand2_2
+* SAMPLEB = CLK XNOR Q: CLK high passes QT, CLK low passes QB
+* 1u NMOS and 1.5u PMOS: the SAMPLE driver's gates, about 10 fF
+XXN1 SAMPLEB CLK QT VSS sg13_lv_nmos w=1u l=0.13u
+XXP1 SAMPLEB CLKB QT VDD12 sg13_lv_pmos w=1.5u l=0.13u
+XXN2 SAMPLEB CLKB QB VSS sg13_lv_nmos w=1u l=0.13u
+XXP2 SAMPLEB CLK QB VDD12 sg13_lv_pmos w=1.5u l=0.13u
 
 * SAMPLE driver
-* buf_4: both latches' tail and precharge gates with wiring, about 60 fF, edges near 100 ps
-XSB SAMPLE SQ VDD12 VSS sg13g2_buf_4
+* 4.44u/6.72u ng=6, 1.5 times the output stage of buf_4: both latches' tail and precharge gates
+* with wiring, about 90 fF in the threshold bench, 150 ps edges there at ss_cold (180 ps with the
+* buf_4 stage). The tail is a bare switch, so its edge moves the threshold (58.5 mV at ss_cold
+* with the buf_4 stage, 54.5 mV with this one).
+XSN SAMPLE SAMPLEB VSS VSS sg13_lv_nmos w=4.44u l=0.13u ng=6
+XSP SAMPLE SAMPLEB VDD12 VDD12 sg13_lv_pmos w=6.72u l=0.13u ng=6
 
-* STROBE, a few gate delays after SAMPLE falls
-XST1 SAMPLEB SAMPLE VDD12 VSS sg13g2_inv_1
-XST2 SAMPLED SAMPLEB VDD12 VSS sg13g2_inv_1
+* STROBE, three gate delays after SAMPLE falls
+XST1 STROBEB SAMPLE VDD12 VSS sg13g2_inv_1
+XST2 STROBED STROBEB VDD12 VSS sg13g2_inv_1
 * inv_2: three flop clocks and wiring, about 15 fF
-XST3 STROBE SAMPLED VDD12 VSS sg13g2_inv_2
+XST3 STROBE STROBED VDD12 VSS sg13g2_inv_2
 
 * wire load estimate
-CWCLKT CLKT VSS 2f
-CWT3 T3 VSS 2f
-CWT6 T6 VSS 1f
-CWRSTB RSTB VSS 1f
-CWSETB SETB VSS 1f
+CWCLKB CLKB VSS 2f
+CWDECPB DECPB VSS 1f
+CWDONE DONE VSS 1f
 CWDONEB DONEB VSS 1f
-CWSQ SQ VSS 1f
-CWRESETB RESETB VSS 1f
+CWQ Q VSS 1f
+CWQB QB VSS 1f
+CWQF QF VSS 0.5f
+CWQT QT VSS 1f
+CWSAMPLEB SAMPLEB VSS 1f
+CWSTROBEB STROBEB VSS 1f
+CWSTROBED STROBED VSS 1f
 CWSAMPLE SAMPLE VSS 20f
 CWSTROBE STROBE VSS 5f
 .ends clockgen

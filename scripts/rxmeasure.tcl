@@ -280,26 +280,49 @@ proc rxmeasure::average_power {times pairs from to} {
 
 # threshold of a latch from a slow ramp: the input at the SAMPLE rise that produced the first
 # rising edge of hit within [from, to]
-proc rxmeasure::ramp_threshold {times vin sample hit vdd from to} {
+# A latch whose threshold lies below zero hits from the start of its ramp. With the window of
+# the ramp that moves the other way (back_from, back_to), its threshold is then the input at
+# the last SAMPLE rise that still gave a hit there.
+proc rxmeasure::ramp_threshold {times vin sample hit vdd from to {back_from ""} {back_to ""}} {
     if {[value_at $times $hit $from] > $vdd / 2.0} {
-        error "rxmeasure: the latch output was already high at the start of the ramp"
+        if {$back_from eq ""} {
+            error "rxmeasure: the latch output was already high at the start of the ramp"
+        }
+        if {[value_at $times $hit $back_from] < $vdd / 2.0} {
+            error "rxmeasure: the latch output was high at the start of the ramp and low at the start of the other one"
+        }
+        set t_drop [first_crossing $times $hit [expr {$vdd / 2.0}] fall $back_from $back_to]
+        if {$t_drop eq ""} {
+            error "rxmeasure: the latch output was high at the start of the ramp and never fell on the other one"
+        }
+        set edges [sample_rises $times $sample $vdd [expr {$t_drop - 60e-9}] $t_drop]
+        if {[llength $edges] < 2} {
+            error "rxmeasure: no two SAMPLE edges before the latch output fell"
+        }
+        return [value_at $times $vin [lindex $edges end-1]]
     }
     set t_hit [first_crossing $times $hit [expr {$vdd / 2.0}] rise $from $to]
     if {$t_hit eq ""} {
         error "rxmeasure: the latch output never rose between [expr {$from * 1e9}] and [expr {$to * 1e9}] ns"
     }
-    set t_sample ""
-    set t [expr {$t_hit - 30e-9}]
+    set edges [sample_rises $times $sample $vdd [expr {$t_hit - 30e-9}] $t_hit]
+    if {[llength $edges] == 0} {
+        error "rxmeasure: no SAMPLE edge before the latch output rose"
+    }
+    return [value_at $times $vin [lindex $edges end]]
+}
+
+# times of the rising SAMPLE edges within [from, to]
+proc rxmeasure::sample_rises {times sample vdd from to} {
+    set edges {}
+    set t $from
     while {1} {
-        set next [first_crossing $times $sample [expr {$vdd / 2.0}] rise $t $t_hit]
+        set next [first_crossing $times $sample [expr {$vdd / 2.0}] rise $t $to]
         if {$next eq ""} {
             break
         }
-        set t_sample $next
+        lappend edges $next
         set t [expr {$next + 1e-12}]
     }
-    if {$t_sample eq ""} {
-        error "rxmeasure: no SAMPLE edge before the latch output rose"
-    }
-    return [value_at $times $vin $t_sample]
+    return $edges
 }

@@ -53,13 +53,13 @@ if {[catch {
     set gain_pos [ramp_gain $times $vin $vout $pos_from $pos_to]
     set gain_neg [ramp_gain $times $vin $vout $neg_from $neg_to]
     set trip_pos [rxmeasure::ramp_threshold $times $vin $sample \
-        [rxmeasure::column $table hitp] $vdd $pos_from $pos_to]
+        [rxmeasure::column $table hitp] $vdd $pos_from $pos_to $neg_from $neg_to]
     set negated {}
     foreach value $vin {
         lappend negated [expr {-$value}]
     }
     set trip_neg [rxmeasure::ramp_threshold $times $negated $sample \
-        [rxmeasure::column $table hitn] $vdd $neg_from $neg_to]
+        [rxmeasure::column $table hitn] $vdd $neg_from $neg_to $pos_from $pos_to]
 } message]} {
     fail $message
 }

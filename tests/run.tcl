@@ -151,6 +151,18 @@ test ramp-3 {a latch output high before the ramp fails} -body {
         [rxmeasure::column $ramp sample] [rxmeasure::column $ramp hitp] 1.2 8e-6 11e-6
 } -returnCodes error -match glob -result {*already high*}
 
+test ramp-4 {a threshold below zero is found where the output falls on the other ramp} -body {
+    set low [rxmeasure::read_table [file join $work ramp_low.dat]]
+    set trip [rxmeasure::ramp_threshold [rxmeasure::column $low time] [rxmeasure::column $low vin] \
+        [rxmeasure::column $low sample] [rxmeasure::column $low hitp] 1.2 1e-6 11e-6 12e-6 22e-6]
+    expr {$trip >= -0.035 && $trip < -0.0347}
+} -result 1
+
+test ramp-5 {an output high on both ramps fails} -body {
+    rxmeasure::ramp_threshold [rxmeasure::column $low time] [rxmeasure::column $low vin] \
+        [rxmeasure::column $low sample] [rxmeasure::column $low hitp] 1.2 1e-6 11e-6 1e-6 11e-6
+} -returnCodes error -match glob -result {*never fell*}
+
 # command-line scripts
 
 test figures-1 {the receiver figures of the synthetic run} -body {
@@ -192,6 +204,11 @@ test threshold-1 {thresholds referred to the latch input with the follower gain}
     list $code [figure $output gain_pos] [figure $output gain_neg] \
         [near [figure $output vth_pos_mv] 37.8 0.25] [near [figure $output vth_neg_mv] 27.0 0.25]
 } -result {0 0.9000 0.9000 1 1}
+
+test threshold-4 {a positive latch with its threshold below zero gives a negative figure} -body {
+    lassign [run_script threshold_figures.tcl [file join $work ramp_low.dat] 1e-6 11e-6 12e-6 22e-6] code output
+    list $code [near [figure $output vth_pos_mv] -31.5 0.25] [near [figure $output vth_neg_mv] 27.0 0.25]
+} -result {0 1 1}
 
 test threshold-3 {swapped ramp windows fail the thresholds} -body {
     lindex [run_script threshold_figures.tcl [file join $work ramp.dat] 12e-6 22e-6 1e-6 11e-6] 0

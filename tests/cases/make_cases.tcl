@@ -45,21 +45,25 @@ proc ramp {t} {
     if {$t < 22e-6} { return [expr {-0.1 * ($t - 12e-6) / 10e-6}] }
     return 0.0
 }
-set table [open [file join $here ramp.dat] w]
-puts $table " time vin vout sample hitp hitn"
-set hitp 0
-set hitn 0
-for {set i 0} {$i <= 22600} {incr i} {
-    set t [expr {$i * 1e-9}]
-    set vin [ramp $t]
-    set phase [expr {fmod($t, 25e-9)}]
-    set sample [expr {$phase > 0.5e-9 && $phase < 4.5e-9 ? 1.2 : 0.0}]
-    if {$phase > 2.5e-9 && $phase < 3.5e-9} {
-        set at_edge [ramp [expr {$t - $phase + 0.5e-9}]]
-        set hitp [expr {$at_edge > 0.042}]
-        set hitn [expr {$at_edge < -0.030}]
+# ramp.dat as above; ramp_low.dat with the positive latch's threshold at -35 mV, so that hitp is
+# high from the start of the positive ramp and falls on the negative one
+foreach {name trip_pos} {ramp.dat 0.042 ramp_low.dat -0.035} {
+    set table [open [file join $here $name] w]
+    puts $table " time vin vout sample hitp hitn"
+    set hitp 0
+    set hitn 0
+    for {set i 0} {$i <= 22600} {incr i} {
+        set t [expr {$i * 1e-9}]
+        set vin [ramp $t]
+        set phase [expr {fmod($t, 25e-9)}]
+        set sample [expr {$phase > 0.5e-9 && $phase < 4.5e-9 ? 1.2 : 0.0}]
+        if {$phase > 2.5e-9 && $phase < 3.5e-9} {
+            set at_edge [ramp [expr {$t - $phase + 0.5e-9}]]
+            set hitp [expr {$at_edge > $trip_pos}]
+            set hitn [expr {$at_edge < -0.030}]
+        }
+        puts $table [format "%.6e %.6f %.6f %.2f %.2f %.2f" $t $vin [expr {0.9 * $vin + 0.005}] \
+            $sample [expr {1.2 * $hitp}] [expr {1.2 * $hitn}]]
     }
-    puts $table [format "%.6e %.6f %.6f %.2f %.2f %.2f" $t $vin [expr {0.9 * $vin + 0.005}] \
-        $sample [expr {1.2 * $hitp}] [expr {1.2 * $hitn}]]
+    close $table
 }
-close $table
