@@ -250,6 +250,24 @@ named `supply`.
 decoupling, and the DAC cascode gates pulled VBNC from 0.8 V to 0.33 V. Fix: the bias block
 decouples VBN and VBNC, and bench references get the same decoupling.
 
+**Thresholds 21 mV low without the comb.** With the breakpoint comb removed and a 2 ns step
+limit, the trapezoidal method put the code-8 threshold of the kit-cell self-timed clock
+generator at 37.6 mV at ss_cold, where a reference run (gear, `reltol=1e-4`, 0.05 ns step limit)
+gives 58.5 mV. The threshold is set within tens of picoseconds of the SAMPLE edge, and long
+trapezoidal steps into that edge lost it. Fix: the transmission-gate clock generator, whose
+sharp edges keep the steps short where it matters, and `chgtol=3e-15` (doc/design_review.rst, F6).
+
+**Stops at CLK edges at ff_cold.** With the bench clock as a PULSE source (0.5 ns ramps into two
+kit buffers), the 32-bit run at ff_cold stopped with "timestep too small" at 4.95 us, at the
+start of a CLK edge, while tt and ss_cold ran through. gear stopped at 0.35 us, a 1 ns step
+limit at 8.43 us and `reltol=5e-4` at 9.60 us, always at a CLK edge. In the gear run the last
+accepted steps were 0.05 and 0.1 ns long from the ramp's start, and the next one would have
+carried the first kit buffer through its switching point in one step; its Newton iterate
+diverged, as in review finding F7. A 20 ps source ramp stopped at 8.40 us, at the start of an
+edge. Fix: the source ramp is a PWL with corners at 40, 50 and 60% of the swing, which forces
+time points where the first buffer switches (benches/clock.inc). The same run at ff_cold then
+ended (192,823 iterations); ten corners a ramp ended too but took 224,188 iterations.
+
 ## Decoder
 
 **Receiver run stopped at 150 to 230 ns with "timestep too small".** The kit's tie-high cell
@@ -336,3 +354,11 @@ pattern holds it low until 4.3 us. That run still stopped in the solver at 11.65
 breakpoint comb the faulted run at tt ends with 7 bit errors, so row function_typical fails on a
 figure (`signoff sim signoff/aparx.toml prbs --corner tt --samples 0` on a patched copy of the
 files of commit f2ec38f), while the receiver itself decodes the same pattern without error.
+
+**The DAC-side fault gave no figure.** Aimed at the code-8 window rows, the faulted threshold
+bench ended without a figure, because the faulted positive latch hits at zero input and the
+threshold script failed with "the latch output was already high at the start of the ramp".
+signoff takes a run without a figure as no catch. Fix: a latch that hits from the
+start of its ramp has its threshold found on the other ramp, where its output falls again, so
+the faulted run at tt reads -33.07 mV and row code8_threshold_pos fails on a figure
+(`signoff sim signoff/aparx.toml threshold --corner tt --samples 0` on a patched copy).
