@@ -74,15 +74,25 @@ XUH DXH VBN VSS VSS sg13_lv_nmos w=0.45u l=2u
 XCD DP VSS VSS VSS sg13_lv_nmos w=13.95u l=0.5u
 
 * set-reset latch, HIT set when OP falls
-* 1u/0.13u NAND devices: equal load on OP and ON, drive a flop input and 10 fF
-XNA1 HIT OP NA1 VSS sg13_lv_nmos w=1u l=0.13u
-XNA2 NA1 HITB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPA1 HIT OP VDD12 VDD12 sg13_lv_pmos w=1u l=0.13u
-XPA2 HIT HITB VDD12 VDD12 sg13_lv_pmos w=1u l=0.13u
-XNB1 HITB ON NB1 VSS sg13_lv_nmos w=1u l=0.13u
-XNB2 NB1 HIT VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPB1 HITB ON VDD12 VDD12 sg13_lv_pmos w=1u l=0.13u
-XPB2 HITB HIT VDD12 VDD12 sg13_lv_pmos w=1u l=0.13u
+* Single pull-downs under a keeper, so no node hangs between two series devices when OP or ON
+* falls. A NAND latch left its stack node floating at that edge whenever it already held the
+* same decision, a Newton iterate threw the node below VSS, and the run stopped.
+* 0.5u/0.13u sense inverters: the same small load on OP and ON
+XSPP OPB OP VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
+XSNP OPB OP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XSPN ONB ON VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
+XSNN ONB ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* 1u/0.13u pull-downs: about 40 times the keeper
+XPDS HITB OPB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPDR HITR ONB VSS VSS sg13_lv_nmos w=1u l=0.13u
+* 0.3u/0.5u keeper: holds the decision until the next evaluation
+XKPB HITB HITR VDD12 VDD12 sg13_lv_pmos w=0.3u l=0.5u
+XKNB HITB HITR VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XKPR HITR HITB VDD12 VDD12 sg13_lv_pmos w=0.3u l=0.5u
+XKNR HITR HITB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+* 1u/0.13u: drives a flop input and 10 fF
+XHP HIT HITB VDD12 VDD12 sg13_lv_pmos w=1u l=0.13u
+XHN HIT HITB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * decision flag for the clock generator: DEC high once OP or ON has fallen (NAND of both)
 * Two series stacks with the order swapped and a PMOS each, so that OP and ON see the same
@@ -102,8 +112,9 @@ CWON ON VSS 1f
 CWTAIL TAIL VSS 1f
 CWHIT HIT VSS 1f
 CWHITB HITB VSS 1f
-CWNA1 NA1 VSS 0.5f
-CWNB1 NB1 VSS 0.5f
+CWHITR HITR VSS 0.5f
+CWOPB OPB VSS 0.5f
+CWONB ONB VSS 0.5f
 CWDX0 DX0 VSS 0.5f
 CWDX1 DX1 VSS 0.5f
 CWDX2 DX2 VSS 0.5f

@@ -56,8 +56,7 @@ that made them. A run that has not been made yet says so.
      - minor
      - The DAC sinks from the INN-side integration node.
      - threshold bench (vth_pos_mv and vth_neg_mv positive); planted fault
-       ``tests/faults/dac_on_inp_side.patch`` must fail row function_typical; a listed miss so far,
-       because the receiver still decodes with it (doc/failures.md)
+       ``tests/faults/dac_on_inp_side.patch``, which must fail row code8_threshold_pos (F9)
    * - R7
      - The 1 MHz tone moves the latch common mode by 91 mV either way, and the code-8 threshold
        was planned at the nominal common mode only.
@@ -125,9 +124,9 @@ that made them. A run that has not been made yet says so.
        bench clock edges and a nodeset on the SAMPLE latch. The stops that remained were traced
        to the simulator, not the circuit: a latch's Newton iterate diverges in a long step into a
        decision, PSP 103 has no limiting, and ngspice evaluates OSDI models at the failed iterate
-       on every retry. Every bench now includes a breakpoint comb (benches/step_comb.inc) that
-       keeps steps short from 0.25 to 3.45 ns after each CLK edge; see below and
-       doc/failures.md.
+       on every retry. A breakpoint comb then kept steps short after each CLK edge. It is gone
+       since F6 and F7: the clock generator has no stack node left floating, and the bench
+       clock forces time points where its first buffer switches.
      - every row at every corner; ``clockgen_tb`` at every corner; the batches below
    * - F5
      - CPU time: a 32-bit run took 767 s of one core and CI 77 minutes.
@@ -151,6 +150,34 @@ that made them. A run that has not been made yet says so.
        trtol at its default.
      - recorded run below (both decoders on the 32-bit pattern at tt);
        ``make decoder-delay``
+   * - F6
+     - Stops at SAMPLE ends: the kit XOR's stack node floats while the delayed clock still pulls
+       on it, a Newton iterate throws it to -7 or +12 V and PSP returns NaN.
+     - serious
+     - A self-timed clock generator of inverters and transmission gates only. A state bit Q
+       follows CLK through a transmission-gate latch while both latches report a decision, and
+       SAMPLE is CLK XOR Q, a transmission-gate XOR, so every node is driven by an inverter or
+       through an open gate at every edge. The next CLK edge ends SAMPLE for a latch that hangs.
+     - 50 threshold samples at ss_cold without a stop; cost against an ideal SAMPLE source
+       (``records/clockgen.toml``); ``clockgen_tb`` at every corner; every row at every corner
+   * - F7
+     - Stops at a rising CLK edge, where one step spans the whole source edge.
+     - serious
+     - The bench clock reaches CLK through two kit buffers (benches/clock.inc), and every receiver
+       deck keeps a 2 ns maximum step. The 32-bit run at ff_cold still stopped at a CLK edge with
+       a PULSE source, so the source ramp has corners at 40, 50 and 60% of its swing, which force
+       time points where the first buffer switches.
+     - every row at every corner in the sign-off run; the runs of doc/failures.md, "Stops at CLK
+       edges at ff_cold"
+   * - F9
+     - The DAC-side fault aimed at function_typical, which it cannot fail, because the decoder
+       holds RXD while both latches hit between pulses.
+     - minor
+     - Own rows code8_threshold_pos and code8_threshold_neg hold each latch's nominal code-8
+       threshold inside the ratio-14.9 window (23 to 62 mV) at every corner, and the fault aims
+       at the first. A latch that hits from the start of its ramp has its threshold measured on
+       the other ramp, so the faulted latch gives a figure (-33.07 mV at tt).
+     - the fault's entry in signoff/aparx.toml; the faults check of the sign-off run
 
 Recorded runs
 -------------
