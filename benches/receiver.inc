@@ -51,6 +51,11 @@ XDUT PADH PADL clk rst_n div0 div1 div2 div3 hysp0 hysp1 hysp2 hysp3
 * decisions has no other stable state, but the operating point search could fail (NaN) on the
 * way to it.
 .nodeset v(xdut.xclk.qb)={vdd}
+* Both latches hold no hit at the operating point. Left to the search, a keeper could start
+* near its balance point and flip tens of nanoseconds later in one long step, which stopped the
+* run.
+.nodeset v(xdut.xcore.xlp.hitb)={vdd} v(xdut.xcore.xlp.hitr)=0
+.nodeset v(xdut.xcore.xln.hitb)={vdd} v(xdut.xcore.xln.hitr)=0
 
 * microcontroller input and trace
 CRXD rxd 0 50f

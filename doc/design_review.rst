@@ -250,6 +250,42 @@ Crossed corners (``make crossed``, records/crossed.toml)
    at the locked corners). The passive corners change nothing but the divider, because bias,
    latch and clock generator hold no rppd.
 
+F6, clock generator against an ideal SAMPLE source (``signoff sim records/clockgen.toml threshold_ideal`` and ``signoff sim signoff/aparx.toml threshold``, ``--corner ss_cold``, 50 samples)
+   These batches ran on the files of commit 95f1e28 with the plain PULSE bench clock of commit
+   34addc7 and the NAND-held latch decision of that time, so only the clock generator differs
+   between them. The ideal source (a 4 ns SAMPLE 0.2 ns after each clock edge, through 50 ohm)
+   took 25,488 Newton iterations a sample on average, and the transmission-gate generator
+   30,436, which is 1.19 times as many, against the 1.15 aimed at. None of the 50 samples
+   stopped with either. The kit-cell self-timed generator of commit 4af81a9, run the same way
+   without its breakpoint comb, took 40,338 iterations a sample and did not stop either, while
+   the trapezoidal method had put its nominal threshold 21 mV low before ``chgtol=3e-15`` was
+   set (doc/failures.md). Threshold sigma was 9.46 and 9.31 mV with the generator, and 7.94 and 8.77 mV on
+   the ideal source, whose fixed 4 ns pulse with 0.1 ns edges drives the bare tail switch
+   differently (F1).
+
+   In the clean-clone CI run of commit eb9ee1f (corner-drawn bench clock of F7, keeper-held
+   latch decision of doc/failures.md) a threshold sample took 34,285 iterations and none of the
+   50 stopped. The sigma there is 9.13 mV for the positive latch and 7.71 mV for the negative
+   one.
+
+F6, clock generator bench (``signoff sim records/latch.toml clockgen_tb --corner tt,ss_cold,ss_hot,ff_cold``)
+   On the files of commit eb9ee1f, both latches at a 10 mV input: SAMPLE lasts 0.79, 1.32, 1.20
+   and 0.54 ns at tt, ss_cold, ss_hot and ff_cold (rising CLK edge; the falling edge within
+   0.03 ns), with 65 to 140 ps edges, and rises 0.09 to 0.21 ns after CLK. STROBE rises 0.09 to
+   0.20 ns after SAMPLE falls. The worst excursion past a rail over every node of the block is
+   92 mV (ss_cold, below VSS), against the 0.1 V aimed at, and 60, 62 and 56 mV at the other
+   corners. The slowest inner edge is 0.16 to 0.32 ns (SAMPLEB). The block draws 7.3 to 11.8 uW.
+
+F7, bench clock edges
+   See doc/failures.md, "Stops at CLK edges at ff_cold". In the CI run of commit eb9ee1f,
+   with the corner-drawn source ramp, no run of the sign-off stopped.
+
+F9, DAC-side fault (``signoff sim signoff/aparx.toml threshold --corner tt --samples 0`` on a patched copy)
+   With tests/faults/dac_on_inp_side.patch applied, the positive latch's code-8 threshold reads
+   -33.07 mV at tt, so row code8_threshold_pos (23 to 62 mV) fails on a figure, while the
+   negative latch reads 36.68 mV. The faults check of the CI run of commit eb9ee1f applies the
+   same patch at every corner.
+
 F8, decoder through d_cosim (``signoff sim signoff/aparx.toml prbs --corner tt --samples 0``)
    The kit-cell run used the files of commit 34addc7 and the d_cosim run those of the commit
    that brought the d_cosim decoder. Both had the breakpoint comb of commit 4af81a9 added to the

@@ -4,15 +4,11 @@ Aparx is the receive front end of a supply-embedded communication node on IHP SG
 the bipolar pulses of a twisted pair, behind two off-chip coupling capacitors, into RXD for a
 body-electronics microcontroller: a positive pulse sets RXD and a negative one clears it. The
 bus is scaled down by an rppd divider, lifted into the 1.2 V domain by an hv PMOS follower pair,
-and decided by two StrongArm latches with current-injection hysteresis DACs, clocked on both edges
-of a 20 MHz clock. SAMPLE starts a short window after each clock edge and ends as soon as
-both latches have decided. The decoder behind the latches is SystemVerilog (rtl/decoder.sv),
-which every receiver deck runs through ngspice's d_cosim with Icarus. This is the first cut on
-transistors, simulated as schematics. The solver options of every deck
-(`method=trap cshunt=1e-16 abstol=1e-9 vntol=1e-6`) are set once, in signoff/aparx.toml, every deck limits the time step to 10 ns, and every receiver deck
-includes a breakpoint comb that keeps steps short from 0.25 to 3.45 ns after each clock
-edge, because a longer step into a decision let ngspice stop with "timestep too small"
-(doc/failures.md).
+and decided by two StrongArm latches with current-injection hysteresis DACs. A clock generator
+of inverters and transmission gates starts SAMPLE at both edges of the 20 MHz clock and ends it
+as soon as both latches have decided. The decoder behind the latches is SystemVerilog
+(rtl/decoder.sv), which every receiver deck runs through ngspice's d_cosim with Icarus. Every
+other block is transistors, simulated as schematics with estimated wire loads.
 
 ```
  BH --||-- PADH -- divider --TAPH--+                 +-- latch (HYSP) ------------ HITP --+

@@ -268,6 +268,25 @@ edge. Fix: the source ramp is a PWL with corners at 40, 50 and 60% of the swing,
 time points where the first buffer switches (benches/clock.inc). The same run at ff_cold then
 ended (192,823 iterations); ten corners a ramp ended too but took 224,188 iterations.
 
+**Stop while a latch resolved near its threshold.** In the first sign-off run with the
+transmission-gate clock generator and the corner-drawn bench clock, threshold sample 12 at
+ss_cold stopped at 0.776 us, 1.45 ns after a CLK edge, while the positive latch resolved an input
+close to its threshold (OP 0.40 V, ON 0.61 V in the last accepted step). The same sample had
+ended with the plain PULSE clock. Both latches' set-reset stack nodes (NB1) had reached 0.16 V
+below VSS earlier in that run: in the NAND latch the device under OP or ON turns off as that node
+falls, and when the latch already holds the same decision the device below it is off too, so the
+node floats while the falling gate still pulls on it. Fix: the decision is held by a keeper
+between two single pull-downs, driven by inverters on OP and ON, so no node of the latch hangs
+between two series devices at those edges. Sample 12 then ran through. The lighter load on OP and
+ON moved the nominal code-8 threshold from 56.2 to 51.7 mV at ss_cold and from 40.4 to 36.0 mV
+at tt.
+
+**Keeper flipped 39 ns into the run.** In the clean-clone CI run of commit eb9ee1f, 8-bit sample
+35 at ss_cold stopped at 38.9 ns, before the first CLK edge. The operating point had left the
+negative latch's keeper near its balance point (HITR 0.73 V, HITB 0.18 V), and it flipped in one
+2 ns step. Fix: the receiver decks set both keepers to "no hit" by nodeset (benches/receiver.inc).
+The threshold bench, whose 54 runs in that CI run all ended, keeps the search's own start.
+
 ## Decoder
 
 **Receiver run stopped at 150 to 230 ns with "timestep too small".** The kit's tie-high cell
