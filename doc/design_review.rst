@@ -134,12 +134,11 @@ that made them. A run that has not been made yet says so.
      - A 2.3 us threshold bench (7.4 us before), a clock generator that switches a few fast gates
        per edge instead of a delay line, and a CPU account from ``make cpu`` in the README. The
        breakpoint comb that the stops asked for cost 1.4 to 1.6 times the iterations with gear.
-       With the comb, trap no longer stops, and trap, a comb every 0.2 ns and runs that end
-       25 ns after their last RXD sample brought the 32-bit run at tt from 426,055 to 274,899
-       iterations (doc/failures.md, "CI ended by its two-hour limit"). The faults check
-       runs after every other run, so a whole 32-bit run on one core is always the last part
-       of CI.
-     - the CPU account in the README; rows cpu_32bit_run and ci_time in signoff/pending
+       It is gone since F6 and F7, the decoder runs from its RTL (F8), the tone row runs a 5.4 us
+       pattern instead of 16.1 us, and the planted fault reruns the short threshold bench
+       instead of a 32-bit run.
+     - the CPU account in the README; own rows cpu_budget and ci_time in signoff/pending while
+       they are missed
    * - F8
      - Cost of the full chain: the decoder's 124 kit-cell transistors are evaluated in every
        Newton iteration of every receiver run, although they add almost no time points.
@@ -263,7 +262,7 @@ F6, clock generator against an ideal SAMPLE source (``signoff sim records/clockg
    the ideal source, whose fixed 4 ns pulse with 0.1 ns edges drives the bare tail switch
    differently (F1).
 
-   In the clean-clone CI run of commit eb9ee1f (corner-drawn bench clock of F7, keeper-held
+   In the clean-clone CI runs of commits eb9ee1f and d2675fe (corner-drawn bench clock of F7, keeper-held
    latch decision of doc/failures.md) a threshold sample took 34,285 iterations and none of the
    50 stopped. The sigma there is 9.13 mV for the positive latch and 7.71 mV for the negative
    one.
@@ -277,14 +276,19 @@ F6, clock generator bench (``signoff sim records/latch.toml clockgen_tb --corner
    corners. The slowest inner edge is 0.16 to 0.32 ns (SAMPLEB). The block draws 7.3 to 11.8 uW.
 
 F7, bench clock edges
-   See doc/failures.md, "Stops at CLK edges at ff_cold". In the CI run of commit eb9ee1f,
-   with the corner-drawn source ramp, no run of the sign-off stopped.
+   See doc/failures.md, "Stops at CLK edges at ff_cold". In the clean-clone CI run of commit
+   d2675fe, with the corner-drawn source ramp and both latch keepers set by nodeset, none of the
+   116 runs of the sign-off stopped (4 32-bit runs, 4 tone runs, 4 5 Mbps runs, 50 8-bit
+   samples, 50 threshold samples and the nominal threshold at every corner), nor the runs of
+   the faults check. In the run of commit eb9ee1f, before the keeper nodeset, 8-bit sample 35
+   stopped at 38.9 ns (doc/failures.md, "Keeper flipped 39 ns into the run").
 
 F9, DAC-side fault (``signoff sim signoff/aparx.toml threshold --corner tt --samples 0`` on a patched copy)
    With tests/faults/dac_on_inp_side.patch applied, the positive latch's code-8 threshold reads
    -33.07 mV at tt, so row code8_threshold_pos (23 to 62 mV) fails on a figure, while the
-   negative latch reads 36.68 mV. The faults check of the CI run of commit eb9ee1f applies the
-   same patch at every corner.
+   negative latch reads 36.68 mV (the NAND-held latch of commit 95f1e28). The faults check of the
+   clean-clone CI run of commit d2675fe applied the regenerated patch at every corner and caught
+   it (42 s).
 
 F8, decoder through d_cosim (``signoff sim signoff/aparx.toml prbs --corner tt --samples 0``)
    The kit-cell run used the files of commit 34addc7 and the d_cosim run those of the commit

@@ -21,43 +21,40 @@ other block is transistors, simulated as schematics with estimated wire loads.
 
 ## Results
 
-Every figure is from schematics with estimated wire loads. No layout is drawn yet, so no figure
-is extracted, although the specification asks for extracted figures in several rows. The
-figures come from the clean-clone `.ci/run` of commit dd17657 (CI).
+Every figure is from schematics with estimated wire loads, from the clean-clone `.ci/run` of
+commit d2675fe (CI). No layout is drawn yet, so no figure is extracted, although the
+specification asks for extracted figures in several rows.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | function_typical: bit errors, 32-bit pattern, ratio 4.9 | 0 | 0 | | | | met |
 | bit errors, 32-bit pattern, ratio 4.9 | 0 | 0 | 0 | 0 | 0 | met |
-| delay, worst of 16 pulses | 100 ns | 26.55 ns | 27.37 ns | 27.37 ns | 25.94 ns | met |
-| power at 2 Mbps | 0.8 mW | 0.276 mW | | | | met |
-| threshold sigma, positive latch, 50 samples | 8 mV | | 7.79 mV | | | met, at the bench's resolution |
-| threshold sigma, negative latch, 50 samples | 8 mV | | 8.81 mV | | | open |
+| delay, worst of 16 pulses | 100 ns | 26.27 ns | 27.00 ns | 26.98 ns | 25.86 ns | met |
+| power at 2 Mbps | 0.8 mW | 0.268 mW | | | | met |
+| threshold sigma, positive latch, 50 samples | 8 mV | | 9.13 mV | | | open |
+| threshold sigma, negative latch, 50 samples | 8 mV | | 7.71 mV | | | met |
 | yield, ratio 14.9, code 8, 50 samples | 48 of 50 | | 50 of 50 error-free | | | met |
 | bit errors with the 1 MHz tone, ratio 9.9 | 0 | 0 | 0 | 0 | 0 | met |
 | stretch: bit errors at 5 Mbps | 0 | 0 | 0 | 0 | 0 | met, printed |
+| stretch: threshold sigma, 50 samples | 4 mV | | 9.13 / 7.71 mV | | | missed, printed |
+| own row: code-8 threshold inside 23 to 62 mV, positive / negative | | 36.0 / 35.9 mV | 51.7 / 51.7 mV | 33.7 / 33.7 mV | 33.8 / 33.7 mV | met |
 | model threshold against the core | 6 mV | model not built | | | | open |
 | decoder bench, slack and routing | 0 failures, slack 0 | decoder bench and flow not built | | | | open |
 
-Every open row is listed with its reason in `signoff/pending`. The positive latch meets its
-sigma row in this run, but only just: a threshold is resolved to one 2.25 mV ramp step, and the
-same 50 samples gave 8.04 mV with gear (commit f2ec38f) and 8.07 mV with the trapezoidal method
-and slightly different tolerances (commit fa99e4e). The current-defined latch of review finding
-F1, which is not merged yet, is what gives that row its margin. The code-8 thresholds at
-ss_cold over the 50 samples have means of 57.3 and 59.9 mV, and the nominal code-8 thresholds
-are 41.5 mV at tt, 58.2 mV at ss_cold, 40.5 mV at ss_hot and 39.9 mV at ff_cold (sim, doc/datasheet.md). No run of
-the sign-off stopped in the solver: doc/failures.md gives the cause of the earlier stops (a
-diverged Newton iterate that ngspice kept for every retry) and the breakpoint comb that removed
-them.
+Every open row is listed with its reason in `signoff/pending`, which CI prints. No run of the
+sign-off stopped in the solver. The positive latch misses its sigma row: its bare tail switch
+lets the SAMPLE edge and the small regeneration devices set most of the spread (review findings
+F1 and F6), and the current-defined latch that answers it is not built yet. The planted DAC-side
+fault fails the own code-8 row at every corner (review finding F9).
 
 ![32-bit pattern at tt](doc/img/prbs_tt.png)
 
 The plot is written by `scripts/plot_prbs.py` from the table that the prbs deck left at tt in
-the CI run of commit dd17657.
+the CI run of commit d2675fe.
 
 ## Commands
 
-    make          # the receiver on the 32-bit pattern at the typical corner (about 25 minutes)
+    make          # the receiver on the 32-bit pattern at the typical corner (5 to 15 minutes)
     make rtl      # the decoder's vvp for d_cosim (build/decoder.vvp), made first by make and make test
     make test     # measurement tests, then signoff run on every configuration in signoff/
     make cpu      # the CPU account of the last sign-off run
@@ -76,52 +73,44 @@ prints.
 
 ngspice prints its Newton iterations and CPU seconds after every run (`rusage all`), and
 `make cpu` sums them per bench and corner from the run folders of the last sign-off run. The
-figures below are that sum over the clean-clone `.ci/run` of commit dd17657 (CI), with eight
-single-thread runs side by side on the eight cores. The CPU seconds of one iteration moved by
-30 to 70% between such runs on the same machine, so iterations per simulated microsecond
-are the steadier figure.
+table is that sum over the clean-clone `.ci/run` of commit d2675fe (CI), with eight or more
+single-thread runs side by side on the eight cores (for its first half other simulations ran
+beside it). The budget is the plan's, on an idle core: 12,000 iterations and 20 CPU s per
+simulated microsecond for the whole receiver, half that for the threshold bench.
 
-| bench | corner | runs | simulated us | iterations / us | CPU s / us |
-|---|---|---|---|---|---|
-| prbs | tt | 1 | 16.12 | 17048 | 103.7 |
-| prbs | ss_cold | 1 | 16.12 | 17404 | 118.8 |
-| prbs | ss_hot | 1 | 16.12 | 16574 | 100.2 |
-| prbs | ff_cold | 1 | 16.12 | 16363 | 102.0 |
-| cmtone | tt | 1 | 16.12 | 16947 | 93.5 |
-| cmtone | ss_cold | 1 | 16.12 | 17313 | 98.6 |
-| cmtone | ss_hot | 1 | 16.12 | 16922 | 85.8 |
-| cmtone | ff_cold | 1 | 16.12 | 16253 | 86.3 |
-| pattern8 | ss_cold | 50 | 206.25 | 17206 | 136.7 |
-| prbs5m | tt | 1 | 6.64 | 17115 | 100.7 |
-| prbs5m | ss_cold | 1 | 6.64 | 17527 | 109.8 |
-| prbs5m | ss_hot | 1 | 6.64 | 16744 | 95.0 |
-| prbs5m | ff_cold | 1 | 6.64 | 16449 | 94.8 |
-| threshold | ss_cold | 50 | 115.00 | 16932 | 38.7 |
+| bench | corner | runs | simulated us | iterations / us | CPU s / us | iterations / run | CPU s / run |
+|---|---|---|---|---|---|---|---|
+| prbs | tt | 1 | 16.12 | 14249 | 53.0 | 229759 | 855 |
+| prbs | ss_cold | 1 | 16.12 | 14912 | 56.2 | 240450 | 906 |
+| prbs | ss_hot | 1 | 16.12 | 14072 | 52.9 | 226903 | 852 |
+| prbs | ff_cold | 1 | 16.12 | 14623 | 55.6 | 235802 | 896 |
+| cmtone | tt | 1 | 5.38 | 14148 | 38.1 | 76047 | 205 |
+| cmtone | ss_cold | 1 | 5.38 | 14897 | 38.8 | 80073 | 208 |
+| cmtone | ss_hot | 1 | 5.38 | 14234 | 34.1 | 76508 | 183 |
+| cmtone | ff_cold | 1 | 5.38 | 14469 | 36.0 | 77771 | 193 |
+| pattern8 | ss_cold | 50 | 206.25 | 14939 | 43.9 | 61624 | 181 |
+| prbs5m | tt | 1 | 6.64 | 14289 | 32.7 | 94950 | 218 |
+| prbs5m | ss_cold | 1 | 6.64 | 15008 | 34.5 | 99730 | 229 |
+| prbs5m | ss_hot | 1 | 6.64 | 14262 | 27.5 | 94773 | 183 |
+| prbs5m | ff_cold | 1 | 6.64 | 14612 | 29.9 | 97097 | 199 |
+| threshold | tt | 1 | 2.30 | 14062 | 14.7 | 32342 | 34 |
+| threshold | ss_cold | 51 | 117.30 | 14902 | 29.1 | 34275 | 67 |
+| threshold | ss_hot | 1 | 2.30 | 14006 | 13.4 | 32213 | 31 |
+| threshold | ff_cold | 1 | 2.30 | 14558 | 15.3 | 33483 | 35 |
 
-The 32-bit run at tt took 274,899 Newton iterations and 1,673 s of one core, against 300 s
-aimed at (291,645 iterations and 1,300 s with the options of commit fa99e4e on a less loaded
-host an hour earlier; 426,055 iterations with gear and the 0.1 ns comb). A threshold sample
-takes 38,900 iterations and an 8-bit sample 71,100. The receiver holds 426 PSP transistors,
-124 of them in the decoder's and 72 in the clock generator's kit cells, and each costs 8 to
-10 us of model evaluation per iteration whether it switches or not. Each clock edge takes about
-107 time points of about 4 iterations each, most of them inside the breakpoint comb that keeps
-the solver from the stops of doc/failures.md.
-
-The decoder now runs from its RTL through d_cosim, which leaves 302 transistors in the
-receiver. On the 32-bit run at tt, both with the breakpoint comb, that took 54.3 CPU s per
-simulated microsecond against 78.9 for the kit-cell decoder, at 18,174 against 18,458
-iterations per microsecond (doc/design_review.rst, F8). The XSPICE devices would set trtol to 1
-for the whole circuit, so the configuration sets `xtrtol` back to 7.
-
-In the CI run of commit dd17657 the 32-bit runs and the threshold samples had ended after 32
-minutes, the 8-bit samples after 84, and the tone and 5 Mbps runs after 108 minutes. signoff
-queues the tone runs behind the 8-bit samples and then reruns the 32-bit run at tt alone for
-the planted fault, so the last part of a run keeps one to four cores busy. The same faulted
-run, made separately beside that CI run, took 2,135 s of one core. The ended runs of that CI
-run add up to 800 CPU minutes. On this host the CPU seconds of one iteration moved by 30 to
-70% within two hours, so the whole `.ci/run` takes about 95 minutes on a quiet host, and it took 127 minutes
-on the loaded one (spec check 6,447 s, faults check 1,182 s), against the 30 minutes aimed at and the 45 that it must not pass
-(signoff/pending, ci_time).
+The runs of that sign-off add up to 295 CPU minutes of ngspice: the spec check took 2,309 s and
+the faults check 42 s, and the whole `.ci/run` 39 minutes 17 s on eight cores. The receiver
+holds 269 PSP transistors (divider 86, rx_core 124, clock generator 31, bias 28), and the
+decoder runs from its RTL through d_cosim. Every bench misses the iteration budget by 17 to 25%
+(the threshold bench by 2.5 times), and the CPU seconds per microsecond are 1.4 to 2.8 times the
+budget under this load. A scratch run of the 32-bit pattern at tt on a quieter host, with an
+earlier state of the same clock generator, the options without `chgtol` and the plain PULSE
+bench clock, took 163,804 iterations and 307 s (10,170 iterations and 19.0 CPU s per
+microsecond), so the bench clock's forced time points (F7) and the tighter charge tolerance
+cost about 40% more iterations. That run would have met the budget, but the same setup stopped
+in the solver at ff_cold. Both misses are listed in `signoff/pending` (cpu_budget).
+The CPU seconds of one iteration move by 30 to 70% with the machine's load, so iterations per
+simulated microsecond are the steadier figure.
 
 ## Layout of the project
 

@@ -250,12 +250,29 @@ named `supply`.
 decoupling, and the DAC cascode gates pulled VBNC from 0.8 V to 0.33 V. Fix: the bias block
 decouples VBN and VBNC, and bench references get the same decoupling.
 
+**Transmission-gate clock generator: candidates that failed.** A nodeset on the state bit Q
+failed the operating point (Q is reached only through pass gates); a nodeset on QB works. With
+Q selecting between the clocks instead of the clock selecting between Q and its complement, the
+pass-gate overlap shorted CLKT to CLKB at every change of Q and pulled CLKT below 90%. DECPB from
+an inv_1 went 115 mV below VSS at ss_cold (inv_2: 95 mV). QB and QT as inv_1 let QT be bumped by
+0.24 V at ff_cold. A two-stage SAMPLE driver with 118 ps edges failed 3 of 50 threshold samples
+at ss_cold, two at the operating point and one in a slow decision. A single STROBE inverter
+stopped a run at 1.226 us in a decision.
+
 **Thresholds 21 mV low without the comb.** With the breakpoint comb removed and a 2 ns step
 limit, the trapezoidal method put the code-8 threshold of the kit-cell self-timed clock
 generator at 37.6 mV at ss_cold, where a reference run (gear, `reltol=1e-4`, 0.05 ns step limit)
 gives 58.5 mV. The threshold is set within tens of picoseconds of the SAMPLE edge, and long
 trapezoidal steps into that edge lost it. Fix: the transmission-gate clock generator, whose
-sharp edges keep the steps short where it matters, and `chgtol=3e-15` (doc/design_review.rst, F6).
+sharp edges keep the steps short where it matters, and `chgtol=3e-15`. Checked at ss_cold alone,
+that option looked right, but with the plain PULSE bench clock it left ss_hot at 37.0 mV and
+ff_cold at 30.7 and 22.5 mV against a 40.5 mV reference, and `trtol=3` was the cheapest set
+within one ramp step at all four corners on that clock (trtol 4 and 5 were 4.2 and 15.7 mV off at
+tt, `reltol=5e-4` 4.3 mV). With the corner-drawn bench clock of commit d2675fe the committed
+`chgtol=3e-15` gives 36.00, 51.74, 33.68 and 33.75 mV at tt, ss_cold, ss_hot and ff_cold, against
+35.99, 51.76, 35.99 and 33.74 mV from the reference (gear, `reltol=1e-4`, 0.05 ns step limit, a
+scratch configuration), so every corner is within one 2.25 mV ramp step. An option set is
+therefore checked at all four corners, never at ss_cold alone.
 
 **Stops at CLK edges at ff_cold.** With the bench clock as a PULSE source (0.5 ns ramps into two
 kit buffers), the 32-bit run at ff_cold stopped with "timestep too small" at 4.95 us, at the
