@@ -99,7 +99,9 @@ simulated microsecond for the whole receiver, half that for the threshold bench.
 | threshold | ff_cold | 1 | 2.30 | 14558 | 15.3 | 33483 | 35 |
 
 The runs of that sign-off add up to 295 CPU minutes of ngspice: the spec check took 2,309 s and
-the faults check 42 s, and the whole `.ci/run` 39 minutes 17 s on eight cores. The receiver
+the faults check 42 s, and the whole `.ci/run` 39 minutes 17 s on eight cores. The clean-clone
+`.ci/run` of commit 38cff95, which changed only documents and open items, ran alone on the
+machine in 26 minutes 37 s (spec check 1,557 s, faults check 34 s) with the same verdicts. The receiver
 holds 269 PSP transistors (divider 86, rx_core 124, clock generator 31, bias 28), and the
 decoder runs from its RTL through d_cosim. Every bench misses the iteration budget by 17 to 25%
 (the threshold bench by 2.5 times), and the CPU seconds per microsecond are 1.4 to 2.8 times the
