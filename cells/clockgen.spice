@@ -45,7 +45,8 @@ XXP2 SAMPLEB CLK QB VDD12 sg13_lv_pmos w=1.5u l=0.13u
 * 4.44u/6.72u ng=6, 1.5 times the output stage of buf_4: both latches' tail and precharge gates
 * with wiring, about 90 fF in the threshold bench, 150 ps edges there at ss_cold (180 ps with the
 * buf_4 stage). The tail is a bare switch, so its edge moves the threshold (58.5 mV at ss_cold
-* with the buf_4 stage, 54.5 mV with this one).
+* with the buf_4 stage, 54.5 mV with this one, both with the NAND-held latch decision of commit
+* 95f1e28).
 XSN SAMPLE SAMPLEB VSS VSS sg13_lv_nmos w=4.44u l=0.13u ng=6
 XSP SAMPLE SAMPLEB VDD12 VDD12 sg13_lv_pmos w=6.72u l=0.13u ng=6
 
