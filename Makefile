@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold
 
-.PHONY: all rtl sim patterns test unit signoff cpu records stress thresholds divider-vgs power-seq decoder-delay crossed clean
+.PHONY: all rtl sim patterns test unit signoff cpu records stress thresholds sensitivity divider-vgs power-seq decoder-delay crossed clean
 
 all: sim
 
@@ -41,7 +41,7 @@ signoff: rtl
 cpu:
 	tclsh scripts/cpu_account.tcl build/signoff/aparx/spec
 
-records: stress thresholds divider-vgs power-seq decoder-delay crossed
+records: stress thresholds sensitivity divider-vgs power-seq decoder-delay crossed
 
 # R1: 21 alternating bits then two zeros at ratio 4.9, every corner
 stress: rtl
@@ -54,6 +54,17 @@ thresholds:
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim signoff/aparx.toml threshold --corner $$corner --samples 0 || exit 1; \
 	done
+
+# F1: threshold shift for a 10 mV gate offset on one device at a time, ss_cold
+SENSITIVITY := build/sensitivity
+sensitivity:
+	@mkdir -p $(SENSITIVITY)
+	tclsh scripts/offset_cells.tcl cells/latch.spice latch latch_offset $(SENSITIVITY)/latch_offset.spice \
+	  XM1 XM3 XM5 XP1 XP3 XPE XMT XMD1 XU3 XC3 XUH XSNP
+	tclsh scripts/offset_cells.tcl cells/buffer.spice buffer buffer_offset $(SENSITIVITY)/buffer_offset.spice XMP1
+	tclsh scripts/offset_cells.tcl cells/bias.spice bias bias_offset $(SENSITIVITY)/bias_offset.spice \
+	  XMRI XMRT XMPD XMPU1 XMUM1
+	$(SIGNOFF) sim records/latch.toml sensitivity --corner ss_cold --samples 0
 
 # R4: largest switch gate-source voltage at ff_cold
 divider-vgs:

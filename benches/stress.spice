@@ -18,7 +18,7 @@ VCM cm 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save bh bl rxd vdd33 vdd12 ibias vsup33#branch vsup12#branch vibm#branch
+save bh bl rxd vdd33 vdd12 ibias vsup33#branch vsup12#branch vibm#branch xdut.outp xdut.outn
 run
 rusage all
 
@@ -29,6 +29,13 @@ let rxd_high = 0.9 * supply
 meas tran rxd_first_fall when v(rxd)=$&rxd_low fall=1
 meas tran rxd_next_rise when v(rxd)=$&rxd_high rise=1 from=$&rxd_first_fall
 let rxd_moved_ns = (rxd_next_rise - rxd_first_fall) * 1e9
+
+* baseline at the latch input after the traffic: the last negative pulse starts at 10.306 us
+* and has decayed by 11.0 us, and no pulse follows
+let vlatch = v(xdut.outp) - v(xdut.outn)
+meas tran baseline_max max vlatch from=11.0u to=11.6u
+let baseline_mv = baseline_max * 1e3
+echo "baseline_mv = $&baseline_mv"
 
 let vbus = v(bh) - v(bl)
 let rxd = v(rxd)

@@ -35,15 +35,15 @@ XMPC3 CMREP PCAS SP3 SP3 sg13_hv_pmos w=4u l=0.5u ng=1
 * 6u/1u at 1.875 uA: the buffer's current density and finger
 XMFR VSS VSS CMREP CMREP sg13_hv_pmos w=6u l=1u ng=1
 
-* replica of one latch input side, 1/16 scale
+* replica of one latch input side, 1/32 scale
 * The tail copy is at the minimum width, 0.15u against an ideal 0.125u.
 XMRI DREP CMREP TREP VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 XMRT TREP VDD12 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* replica current down to the unit, 9 to 1 per unit
+* replica current down to the unit, 3.3 to 1 per unit
 * No PMOS cascode: it does not fit under 1.08 V, and both drains sit near one |Vgs| below VDD12.
-* 2u fingers: 18 in the diode, 8 for the four reference units, 2 for the cascode gate
-XMPD DREP DREP VDD12 VDD12 sg13_lv_pmos w=36u l=1u ng=18
+* 2u fingers: 6 in the diode, 8 for the four reference units, 2 for the cascode gate
+XMPD DREP DREP VDD12 VDD12 sg13_lv_pmos w=12u l=1u ng=6
 XMPU1 VBN DREP VDD12 VDD12 sg13_lv_pmos w=16u l=1u ng=8
 XMPU2 VBNC DREP VDD12 VDD12 sg13_lv_pmos w=4u l=1u ng=2
 

@@ -1,17 +1,27 @@
 * Aparx StrongArm latch with hysteresis DAC and set-reset latch
 .subckt latch INP INN SAMPLE HYS0 HYS1 HYS2 HYS3 VBN VBNC HIT DEC VDD12 VSS
 
-* input pair and tail
-* 8u/0.5u ng=4: matching, 2.8 mV sigma
-XM1 DP INP TAIL VSS sg13_lv_nmos w=8u l=0.5u ng=4
-XM2 DN INN TAIL VSS sg13_lv_nmos w=8u l=0.5u ng=4
+* input pair
+* 16u/0.5u ng=8: 1.9 mV sigma for the pair
+XM1 DP INP TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=8
+XM2 DN INN TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=8
+
+* kickback dummies
+* Source and drain on the other side's node, so each input couples to both integration nodes and
+* a decision kicks OUTP and OUTN more alike. Both latches share the followers, and half the
+* pair's width left the neighbour moving the code-8 threshold by 7.8 mV at ss_cold. 20u brought
+* that under 1 mV (doc/design_review.rst, F3).
+XMD1 DN INP DN VSS sg13_lv_nmos w=20u l=0.5u ng=10
+XMD2 DP INN DP VSS sg13_lv_nmos w=20u l=0.5u ng=10
+
+* tail
 * 4u/0.13u: copied by the bias replica
 XMT TAIL SAMPLE VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * regeneration
-* 2u/0.13u: fast regeneration, offset divided by the pair's gain
-XM3 OP ON DP VSS sg13_lv_nmos w=2u l=0.13u
-XM4 ON OP DN VSS sg13_lv_nmos w=2u l=0.13u
+* 4u/0.5u: 3.9 mV pair sigma, divided by the pair's integration gain
+XM3 OP ON DP VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XM4 ON OP DN VSS sg13_lv_nmos w=4u l=0.5u ng=2
 * 1u/0.13u: holds the losing output, small load on OP and ON
 XM5 OP ON VDD12 VDD12 sg13_lv_pmos w=1u l=0.13u
 XM6 ON OP VDD12 VDD12 sg13_lv_pmos w=1u l=0.13u
@@ -25,12 +35,13 @@ XP3 DP SAMPLE VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
 XP4 DN SAMPLE VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
 * The DAC current would leave DN lower than DP after reset, by an amount that follows the
 * PMOS strength over corners, so both nodes are shorted while SAMPLE is low.
-XPE DP SAMPLE DN VDD12 sg13_lv_pmos w=1u l=0.13u
+XPE DP SAMPLE DN VDD12 sg13_lv_pmos w=4u l=0.13u
 
 * hysteresis DAC on the INN-side integration node
 * DN is the node that must win at zero input, so INP has to overcome the DAC current.
-* Each bit is k units of 0.9u/2u under a cascode of k times 0.9u/0.5u (2.4 uA a unit at tt,
-* about 4.3 mV a code over an 8 mV offset at tt).
+* Each bit is k fingers of 0.9u/2u under k fingers of 0.9u/0.5u (5.9 uA a unit at tt, about
+* 5 mV a code). Single wide devices were not linear: the model's narrow-width effect gave a
+* 7.2u device 1.5 times the current of eight 0.9u units.
 * 0.5u/0.13u gate switches and inverters: static code pins, minimum size
 * Each on bit passes VBNC through a full transmission gate. An NMOS alone is barely on with
 * VBNC at 0.62 V at ss_cold, and the cascode gate it fed was pumped to 1.24 V by the
@@ -44,22 +55,22 @@ XTP0 VBNC HYSB0 G0 VDD12 sg13_lv_pmos w=0.5u l=0.13u
 XD0 G0 HYSB0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIP0 HYSB0 HYS0 VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
 XIN0 HYSB0 HYS0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XC1 DN G1 DX1 VSS sg13_lv_nmos w=1.8u l=0.5u
-XU1 DX1 VBN VSS VSS sg13_lv_nmos w=1.8u l=2u
+XC1 DN G1 DX1 VSS sg13_lv_nmos w=1.8u l=0.5u ng=2
+XU1 DX1 VBN VSS VSS sg13_lv_nmos w=1.8u l=2u ng=2
 XT1 VBNC HYS1 G1 VSS sg13_lv_nmos w=0.5u l=0.13u
 XTP1 VBNC HYSB1 G1 VDD12 sg13_lv_pmos w=0.5u l=0.13u
 XD1 G1 HYSB1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIP1 HYSB1 HYS1 VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
 XIN1 HYSB1 HYS1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XC2 DN G2 DX2 VSS sg13_lv_nmos w=3.6u l=0.5u
-XU2 DX2 VBN VSS VSS sg13_lv_nmos w=3.6u l=2u
+XC2 DN G2 DX2 VSS sg13_lv_nmos w=3.6u l=0.5u ng=4
+XU2 DX2 VBN VSS VSS sg13_lv_nmos w=3.6u l=2u ng=4
 XT2 VBNC HYS2 G2 VSS sg13_lv_nmos w=0.5u l=0.13u
 XTP2 VBNC HYSB2 G2 VDD12 sg13_lv_pmos w=0.5u l=0.13u
 XD2 G2 HYSB2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIP2 HYSB2 HYS2 VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
 XIN2 HYSB2 HYS2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XC3 DN G3 DX3 VSS sg13_lv_nmos w=7.2u l=0.5u
-XU3 DX3 VBN VSS VSS sg13_lv_nmos w=7.2u l=2u
+XC3 DN G3 DX3 VSS sg13_lv_nmos w=7.2u l=0.5u ng=8
+XU3 DX3 VBN VSS VSS sg13_lv_nmos w=7.2u l=2u ng=8
 XT3 VBNC HYS3 G3 VSS sg13_lv_nmos w=0.5u l=0.13u
 XTP3 VBNC HYSB3 G3 VDD12 sg13_lv_pmos w=0.5u l=0.13u
 XD3 G3 HYSB3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -70,8 +81,9 @@ XCH DN VBNC DXH VSS sg13_lv_nmos w=0.45u l=0.5u
 XUH DXH VBN VSS VSS sg13_lv_nmos w=0.45u l=2u
 
 * DAC load copy on DP
-* One off device of the same total cascode width gives DP the drain load that the DAC puts on DN.
-XCD DP VSS VSS VSS sg13_lv_nmos w=13.95u l=0.5u
+* One off device of the same total cascode width and fingers gives DP the drain load that the
+* DAC puts on DN.
+XCD DP VSS VSS VSS sg13_lv_nmos w=13.95u l=0.5u ng=16
 
 * set-reset latch, HIT set when OP falls
 * Single pull-downs under a keeper, so no node hangs between two series devices when OP or ON

@@ -3,7 +3,8 @@
 #
 # Usage: tclsh scripts/threshold_figures.tcl DATA POS_FROM POS_TO NEG_FROM NEG_TO
 #   DATA: wrdata table with time vin vout sample hitp hitn (relative to $SIGNOFF_DIR when set)
-#   POS_*, NEG_*: the positive and the negative ramp, in seconds
+#   POS_*, NEG_*: the positive and the negative ramp, in seconds; "- -" for a latch that the
+#   bench leaves out
 # The trip point at the follower input is scaled by the follower gain measured on the same
 # ramp, so an offset of the follower pair counts as it does in the receiver.
 
@@ -18,8 +19,13 @@ if {[llength $argv] != 5} {
     fail "usage: threshold_figures.tcl DATA POS_FROM POS_TO NEG_FROM NEG_TO"
 }
 lassign $argv path pos_from pos_to neg_from neg_to
-foreach value [lrange $argv 1 end] {
-    if {![string is double -strict $value]} {
+set measure_pos [expr {$pos_from ne "-" || $pos_to ne "-"}]
+set measure_neg [expr {$neg_from ne "-" || $neg_to ne "-"}]
+if {!$measure_pos && !$measure_neg} {
+    fail "both ramps are left out"
+}
+foreach {value wanted} [list $pos_from $measure_pos $pos_to $measure_pos $neg_from $measure_neg $neg_to $measure_neg] {
+    if {$wanted && ![string is double -strict $value]} {
         fail "'$value' is not a time"
     }
 }
@@ -50,21 +56,32 @@ if {[catch {
     set vin [rxmeasure::column $table vin]
     set vout [rxmeasure::column $table vout]
     set sample [rxmeasure::column $table sample]
-    set gain_pos [ramp_gain $times $vin $vout $pos_from $pos_to]
-    set gain_neg [ramp_gain $times $vin $vout $neg_from $neg_to]
-    set trip_pos [rxmeasure::ramp_threshold $times $vin $sample \
-        [rxmeasure::column $table hitp] $vdd $pos_from $pos_to $neg_from $neg_to]
-    set negated {}
-    foreach value $vin {
-        lappend negated [expr {-$value}]
+    # the other ramp serves only a latch that is already high at the start of its own
+    set back_pos [expr {$measure_neg ? [list $neg_from $neg_to] : [list "" ""]}]
+    set back_neg [expr {$measure_pos ? [list $pos_from $pos_to] : [list "" ""]}]
+    if {$measure_pos} {
+        set gain_pos [ramp_gain $times $vin $vout $pos_from $pos_to]
+        set trip_pos [rxmeasure::ramp_threshold $times $vin $sample \
+            [rxmeasure::column $table hitp] $vdd $pos_from $pos_to {*}$back_pos]
     }
-    set trip_neg [rxmeasure::ramp_threshold $times $negated $sample \
-        [rxmeasure::column $table hitn] $vdd $neg_from $neg_to $pos_from $pos_to]
+    if {$measure_neg} {
+        set gain_neg [ramp_gain $times $vin $vout $neg_from $neg_to]
+        set negated {}
+        foreach value $vin {
+            lappend negated [expr {-$value}]
+        }
+        set trip_neg [rxmeasure::ramp_threshold $times $negated $sample \
+            [rxmeasure::column $table hitn] $vdd $neg_from $neg_to {*}$back_neg]
+    }
 } message]} {
     fail $message
 }
 
-puts [format "gain_pos = %.4f" $gain_pos]
-puts [format "gain_neg = %.4f" $gain_neg]
-puts [format "vth_pos_mv = %.2f" [expr {1e3 * $trip_pos * $gain_pos}]]
-puts [format "vth_neg_mv = %.2f" [expr {1e3 * $trip_neg * $gain_neg}]]
+if {$measure_pos} {
+    puts [format "gain_pos = %.4f" $gain_pos]
+    puts [format "vth_pos_mv = %.2f" [expr {1e3 * $trip_pos * $gain_pos}]]
+}
+if {$measure_neg} {
+    puts [format "gain_neg = %.4f" $gain_neg]
+    puts [format "vth_neg_mv = %.2f" [expr {1e3 * $trip_neg * $gain_neg}]]
+}

@@ -218,6 +218,74 @@ test threshold-2 {a missing table fails the thresholds} -body {
     lindex [run_script threshold_figures.tcl [file join $work nothing.dat] 1e-6 11e-6 12e-6 22e-6] 0
 } -result 1
 
+test threshold-5 {a bench without the negative latch gives the positive threshold alone} -body {
+    lassign [run_script threshold_figures.tcl [file join $work ramp.dat] 1e-6 11e-6 - -] code output
+    list $code [near [figure $output vth_pos_mv] 37.8 0.25] [figure $output vth_neg_mv]
+} -result {0 1 {}}
+
+test threshold-6 {a bench without the positive latch gives the negative threshold alone} -body {
+    lassign [run_script threshold_figures.tcl [file join $work ramp.dat] - - 12e-6 22e-6] code output
+    list $code [figure $output vth_pos_mv] [near [figure $output vth_neg_mv] 27.0 0.25]
+} -result {0 {} 1}
+
+test threshold-7 {both ramps left out fail} -body {
+    lindex [run_script threshold_figures.tcl [file join $work ramp.dat] - - - -] 0
+} -result 1
+
+# sensitivity bench
+
+proc run_sensitivity {folder} {
+    global root env
+    set env(SIGNOFF_VDD) 1.2
+    set env(SIGNOFF_DIR) $folder
+    set code [catch {exec tclsh [file join $root scripts sensitivity_figures.tcl] 1e-6 11e-6 2>@1} output]
+    unset env(SIGNOFF_DIR)
+    return [list $code $output]
+}
+
+test sensitivity-1 {threshold shifts of 10 mV up and down, referred with the follower gain} -body {
+    lassign [run_sensitivity [file join $work sensitivity]] code output
+    list $code [near [figure $output vth_nominal_mv] 37.8 0.25] \
+        [near [figure $output shift_up_mv] 9.0 0.5] [near [figure $output shift_down_mv] -9.0 0.5]
+} -result {0 1 1 1}
+
+test sensitivity-2 {a folder without the nominal run fails} -body {
+    set folder [file join $work sensitivity_no_nominal]
+    file mkdir $folder
+    file copy -force [file join $work sensitivity sens_up] $folder
+    lindex [run_sensitivity $folder] 0
+} -result 1
+
+test sensitivity-3 {a garbled device run fails} -body {
+    set folder [file join $work sensitivity_garbled]
+    file mkdir $folder
+    file copy -force [file join $work sensitivity sens_nominal] $folder
+    file copy -force [file join $cases garbled.dat] [file join $folder sens_bad]
+    lindex [run_sensitivity $folder] 0
+} -result 1
+
+# gate offset copies for the sensitivity bench
+
+test offset-1 {each named device gets a gate source set by its own parameter} -body {
+    set out [file join $work offset.spice]
+    exec tclsh [file join $root scripts offset_cells.tcl] [file join $cases offset_cell.spice] \
+        pair pair_offset $out XM1 XP1
+    set handle [open $out]
+    set text [read $handle]
+    close $handle
+    list [regexp -line {^\.subckt pair_offset A B OUT VDD VSS$} $text] \
+        [regexp -line {^XM1 OUT A_os_xm1 T VSS sg13_lv_nmos w=1u l=1u$} $text] \
+        [regexp -line {^VOS_xm1 A_os_xm1 A \{os_xm1\}$} $text] \
+        [regexp -line {^XM2 VDD B T VSS sg13_lv_nmos w=1u l=1u$} $text] \
+        [regexp -line {^VOS_xp1 VSS_os_xp1 VSS \{os_xp1\}$} $text] \
+        [regexp -line {^\.ends pair_offset$} $text]
+} -result {1 1 1 1 1 1}
+
+test offset-2 {a device that is not in the cell fails} -body {
+    catch {exec tclsh [file join $root scripts offset_cells.tcl] [file join $cases offset_cell.spice] \
+        pair pair_offset [file join $work offset_bad.spice] XM9 2>@1}
+} -result 1
+
 # CPU account
 
 test cpu-1 {iterations and CPU seconds per simulated microsecond, samples of a corner together} -body {

@@ -47,7 +47,11 @@ proc ramp {t} {
 }
 # ramp.dat as above; ramp_low.dat with the positive latch's threshold at -35 mV, so that hitp is
 # high from the start of the positive ramp and falls on the negative one
-foreach {name trip_pos} {ramp.dat 0.042 ramp_low.dat -0.035} {
+# sensitivity/sens_*: the same ramps with the positive threshold at 42 mV, 10 mV above and 10 mV
+# below it
+file mkdir [file join $here sensitivity]
+foreach {name trip_pos} {ramp.dat 0.042 ramp_low.dat -0.035 sensitivity/sens_nominal 0.042
+    sensitivity/sens_up 0.052 sensitivity/sens_down 0.032} {
     set table [open [file join $here $name] w]
     puts $table " time vin vout sample hitp hitn"
     set hitp 0

@@ -1,0 +1,23 @@
+Aparx latch thresholds beside the neighbour, rx_core as drawn
+.include $ROOT/cells/rx_core.spice
+
+.include $ROOT/benches/neighbour.inc
+
+XCORE taph tapl outp outn sample hys0 hys1 hys2 hys3 hys0 hys1 hys2 hys3 vbn vbnc hitp hitn decp decn vdd12 0 rx_core
+
+.tran 0.1n 5.1u 0 2n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save taph tapl outp outn sample hitp hitn
+run
+let vin = v(taph) - v(tapl)
+let vout = v(outp) - v(outn)
+let sample = v(sample)
+let hitp = v(hitp)
+let hitn = v(hitn)
+wrdata th.dat vin vout sample hitp hitn
+.endc
+.end

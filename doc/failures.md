@@ -304,6 +304,45 @@ negative latch's keeper near its balance point (HITR 0.73 V, HITB 0.18 V), and i
 2 ns step. Fix: the receiver decks set both keepers to "no hit" by nodeset (benches/receiver.inc).
 The threshold bench, whose 54 runs in that CI run all ended, keeps the search's own start.
 
+**Current-defined tail stopped the solver at slow decisions.** The latch was first rebuilt with
+a current-defined tail. A 60 uA source under the SAMPLE switch still let the switch pull TAIL
+down by 0.4 V at every SAMPLE edge, which dragged both follower outputs down by 0.24 V through
+the pair's gates and cut the input difference by a fifth during the decision. Its code-8
+threshold ran from 49.5 mV (ss_cold) to 76.4 mV (ss_hot). A 30 uA tail that flowed through the
+reset too, with a replica pair whose gates sat 42 mV apart setting the DAC unit, gave 40.4 to
+42.8 mV at tt, ss_hot and ff_cold. It stopped the run at ss_cold: the pair takes about 1 ns to
+pull DP and DN down to where the regeneration devices turn on, ngspice had grown its step to
+0.35 to 0.62 ns by then, and the Newton iterate of the step that held the regeneration diverged
+into the NaN chain of review finding F6. A 0.5 ns maximum step stopped earlier at all four
+corners. A 1 ns maximum step, `trtol=3` or a 60 uA tail ran through at ss_cold, but gave 27.1 to
+31.6 mV there depending on the setting. Fix: the bare 4u/0.13u tail switch stays, so every
+decision ends within a few hundred picoseconds of the SAMPLE edge, and the sigma comes down with
+a 16u/0.5u pair and 4u/0.5u regeneration devices instead (3.99 and 4.23 mV at ss_cold on the
+first run of that latch). The 50 threshold samples at ss_cold and every sign-off run of it ended.
+
+**DAC bits not binary.** The narrow-width effect of the PSP model gave a single 7.2u DAC device
+1.47 times the current per micrometre of the 0.9u unit at ss_cold (35.6 uA against 24.2 uA for
+bit 3), and 1.1 to 1.25 times for bits 1 and 2. Fix: each bit is drawn as fingers of the unit
+width (ng = 2, 4, 8), and the load copy on DP has the same fingers.
+
+**Neighbour's kick through the shared followers.** With the 16u pair, the code-8 threshold of
+either latch at ss_cold was 36.8 mV alone on the followers and 44.7 mV beside its neighbour, and
+at code 15 75.4 against 99.0 mV; without kickback dummies the code-8 figure beside the
+neighbour was 62.2 mV. The neighbour decides a large input at the same SAMPLE edge, and the
+charge its gates take pulls OUTP and OUTN apart in proportion to that input. Fix: dummies of
+20u/0.5u (1.25 times the pair's width) with source and drain on the opposite node. Dummies of
+8u, 12u, 16u, 20u, 24u and 32u moved the code-8 difference from +7.8 to +4.8, +1.2, -0.8 and
+-3.1 mV and past the ramp, and the code-15 difference from +23.6 to +15.3, +9.2, +4.1 and
+-0.9 mV (scratch runs of the neighbour decks at ss_cold).
+
+**Gate offsets by `alter` had no effect.** The first sensitivity bench changed `delvto` of one
+PSP instance with `alter` before each run. `show` printed the new value, but no threshold
+moved. Fix: the sensitivity bench runs on copies of the latch, buffer and bias with a voltage
+source in series with the gate of each studied device (scripts/offset_cells.tcl, `make
+sensitivity`), set by `alterparam` and `reset`. A string comparison in its control loop
+(`if $label ne nominal`) was read as a vector name and voided the run; the loop compares the
+index instead.
+
 ## Decoder
 
 **Receiver run stopped at 150 to 230 ns with "timestep too small".** The kit's tie-high cell
