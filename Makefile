@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold
 
-.PHONY: all rtl sim patterns test unit signoff cpu records stress thresholds sensitivity divider-vgs power-seq decoder-delay crossed clean
+.PHONY: all rtl sim patterns test unit signoff cpu records stress thresholds steps sensitivity neighbour cm-span divider-vgs power-seq decoder-delay crossed clean
 
 all: sim
 
@@ -41,7 +41,7 @@ signoff: rtl
 cpu:
 	tclsh scripts/cpu_account.tcl build/signoff/aparx/spec
 
-records: stress thresholds sensitivity divider-vgs power-seq decoder-delay crossed
+records: stress thresholds steps sensitivity neighbour cm-span divider-vgs power-seq decoder-delay crossed
 
 # R1: 21 alternating bits then two zeros at ratio 4.9, every corner
 stress: rtl
@@ -55,6 +55,23 @@ thresholds:
 	  $(SIGNOFF) sim signoff/aparx.toml threshold --corner $$corner --samples 0 || exit 1; \
 	done
 
+# R3 and F2: thresholds at codes 0, 8, 10 and 15 at every corner, beside the neighbour
+steps:
+	$(SIGNOFF) sim records/latch.toml neighbour_both --corner tt,ss_cold,ss_hot,ff_cold --samples 0 \
+	  --at code=0,8,10,15 --out build/steps
+
+# F3: each latch alone on the followers and beside its neighbour at codes 0, 8 and 15, ss_cold
+neighbour:
+	for deck in neighbour_both neighbour_pos neighbour_neg; do \
+	  $(SIGNOFF) sim records/latch.toml $$deck --corner ss_cold --samples 0 --at code=0,8,15 \
+	    --out build/neighbour/$$deck || exit 1; \
+	done
+
+# R7: code-8 thresholds at both ends of the common-mode span, ss_cold and ff_cold
+cm-span:
+	$(SIGNOFF) sim records/latch.toml threshold_cm --corner ss_cold,ff_cold --samples 0 \
+	  --at tapcm=-0.091,0.091 --out build/cm-span
+
 # F1: threshold shift for a 10 mV gate offset on one device at a time, ss_cold
 SENSITIVITY := build/sensitivity
 sensitivity:
@@ -64,7 +81,7 @@ sensitivity:
 	tclsh scripts/offset_cells.tcl cells/buffer.spice buffer buffer_offset $(SENSITIVITY)/buffer_offset.spice XMP1
 	tclsh scripts/offset_cells.tcl cells/bias.spice bias bias_offset $(SENSITIVITY)/bias_offset.spice \
 	  XMRI XMRT XMPD XMPU1 XMUM1
-	$(SIGNOFF) sim records/latch.toml sensitivity --corner ss_cold --samples 0
+	$(SIGNOFF) sim records/latch.toml sensitivity --corner ss_cold --samples 0 --out build/sensitivity/runs
 
 # R4: largest switch gate-source voltage at ff_cold
 divider-vgs:

@@ -13,9 +13,9 @@ XCG clk decp decn sample strobe vddcg 0 clockgen
 .nodeset v(xcg.qb)={vdd}
 
 * latch load, both polarities at code 8
-I1 vdd vbn 2.5u
+I1 vdd vbn 6.5u
 XB1 vbn vbn 0 0 sg13_lv_nmos w=1u l=2u
-I2 vdd vbnc 2.5u
+I2 vdd vbnc 6.5u
 XB2 vbnc vbnc bx 0 sg13_lv_nmos w=1u l=0.5u
 XB3 bx bx 0 0 sg13_lv_nmos w=1u l=2u
 VINP inp 0 {vcm + 0.01}

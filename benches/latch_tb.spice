@@ -12,21 +12,22 @@ XCG2 clk dec0 dec15 sample2 strobe2 vdd 0 clockgen
 * state bits Q at 0 (QB high) at the operating point, which the search could otherwise fail to find
 .nodeset v(xcg.qb)={vdd} v(xcg2.qb)={vdd}
 
-* DAC reference, one unit cell's worth of current into each diode
-I1 vdd vbn 2.5u
+* DAC reference, one reference unit of the bias block at tt into each diode
+I1 vdd vbn 6.5u
 XB1 vbn vbn 0 0 sg13_lv_nmos w=1u l=2u
-I2 vdd vbnc 2.5u
+I2 vdd vbnc 6.5u
 XB2 vbnc vbnc bx 0 sg13_lv_nmos w=1u l=0.5u
 XB3 bx bx 0 0 sg13_lv_nmos w=1u l=2u
 * decoupling as in the bias block, against the DAC cascodes' kickback
 CDECN vbn 0 0.6p
 CDECC vbnc 0 0.6p
 
-* differential ramps at 20 mV/us, so one decision every 0.5 mV
-* The negative latch gets its own pair of bus nodes, which ramp from 0 to -100 mV while the
-* positive latches see 0 to +100 mV, so that one 5 us run covers both polarities.
+* differential ramps at 21 mV/us from -5 mV, so one decision every 0.53 mV
+* Code 0 sits within a millivolt of zero, so the ramps start below it.
+* The negative latch gets its own pair of bus nodes, which ramp from +5 to -100 mV while the
+* positive latches see -5 to +100 mV, so that one 5 us run covers both polarities.
 VCM cm 0 {vcm}
-VD vd 0 pwl(0 0 0.2u 0 5.2u 0.1)
+VD vd 0 pwl(0 -5m 0.2u -5m 5.2u 0.1)
 EP inp cm vd 0 0.5
 EN inn cm vd 0 -0.5
 EPB inpb cm vd 0 -0.5

@@ -63,7 +63,7 @@ that made them. A run that has not been made yet says so.
      - minor
      - The headroom rule includes the tone; the code-8 threshold is recorded at both ends of the
        common-mode span.
-     - row cm_tone_ratio_9p9; the common-mode threshold run is not made yet
+     - row cm_tone_ratio_9p9; recorded run R7 below (``make cm-span``)
    * - S1
      - The 1 MHz tone is locked to the 2 Mbps bits. Started on a bit edge, it sits near a zero
        crossing whenever a pulse is decided, so the row would never see the tone's peaks.
@@ -89,29 +89,33 @@ that made them. A run that has not been made yet says so.
    * - F1
      - Threshold sigma 8.96 mV (positive latch, 33 of 50 samples at ss_cold) against 8 mV. The
        4u/0.13u tail at full VDD12 lets the pair integrate with a gain of about 1.5, so the small
-       regeneration NMOS add about 7 mV. With all 50 samples run to the end (CI run of commit
-       f2ec38f) it is 8.04 mV for the positive latch and 8.83 mV for the negative one, and with
-       the trapezoidal method (CI run of commit dd17657) 7.79 and 8.81 mV. The positive row is
-       met there, but by less than the bench resolves: each threshold is found to one 2.25 mV
-       ramp step, and the solver settings move single samples by about a step.
+       regeneration NMOS add about 7 mV. The landed first cut read 9.13 mV for the positive latch
+       and 7.71 mV for the negative one (CI run of commit d2675fe).
      - serious
-     - A current-defined tail mirrored from the replica's reference, 4u/0.5u regeneration NMOS
-       and a wider input pair. Not merged yet.
-     - rows threshold_sigma_pos and threshold_sigma_neg; sensitivity run (one device pair's offset
-       at a time), not made yet
+     - A 16u/0.5u input pair, 4u/0.5u regeneration NMOS and kickback dummies, with the bare tail
+       switch kept. A current-defined tail was built and dropped, because its slow integration
+       stopped ngspice at ss_cold (doc/failures.md, "Current-defined tail stopped the solver at
+       slow decisions"). Sigma is now 3.26 and 3.79 mV.
+     - rows threshold_sigma_pos and threshold_sigma_neg; sensitivity run (``make sensitivity``)
    * - F2
      - The step per code does not track over the corners (2.45 mV at ss_cold, 4.19 mV at tt),
        and HYSP 15 reaches only 48 mV at ss_cold against a 41 to 47 mV baseline at ratio 4.9.
      - serious
-     - Current-defined integration and a wider code range. Not made yet.
-     - recorded runs R1 and R3; rows bit_errors_ratio_4p9, cm_tone_ratio_9p9, yield_ratio_14p9
+     - The replica's current reaches the DAC at 3.3 to 1 per unit (7 times the first cut's unit
+       current), the DAC bits are fingers of the unit, and the wider pair and the dummies took
+       most of the kick out of the decision. Code 8 now lies within -15 and +12% of tt at every
+       corner, and HYSP 15 at 71 mV or more.
+     - recorded runs R1 and R3 below; rows bit_errors_ratio_4p9, cm_tone_ratio_9p9,
+       yield_ratio_14p9
    * - F3
      - The two latches kick each other through the shared followers (8 mV on the neighbour's
        threshold at ss_cold).
      - serious
-     - Kickback dummies or a follower pair per latch. Not made yet.
-     - recorded run of each latch alone and beside its neighbour, not made yet; row
-       model_threshold
+     - Dummies of 20u/0.5u on each input with source and drain on the opposite integration node.
+       A follower pair for each latch did not help, because the kick reaches the shared taps
+       through the followers' own gates (doc/failures.md). The neighbour now moves the threshold
+       by 0.1 and 0.5 mV at codes 0 and 8 and by 7.3 mV at code 15 (ss_cold).
+     - recorded run F3 below (``make neighbour``); row model_threshold
    * - F4
      - Transient runs stop with "timestep too small" at every corner, and the starved delay
        stages of the clock generator overshoot both rails by 0.5 to 0.7 V.
@@ -182,34 +186,71 @@ Recorded runs
 -------------
 
 All figures below come from schematic runs (no layout is drawn) of the circuits as committed,
-unless a line says otherwise. Runs R3 to R5 were made before the solver options moved into the
+unless a line says otherwise. Runs R4 and R5 were made before the solver options moved into the
 configuration, with each bench's own options, and have not been rerun since.
 
 R1, baseline stress (``make stress``)
-   Not made yet. The 32-bit rows at ratio 4.9 use HYSP 15 as the fix asks.
+   Ratio 4.9, HYSP 15 and HYSN 8, 21 alternating bits and then two zeros, on the files of commit
+   d10d1aa. Every corner decoded the pattern without a bit error, with a worst delay of 26.37,
+   27.11, 27.16 and 25.92 ns at tt, ss_cold, ss_hot and ff_cold. The largest latch input in the
+   last zero bit, once the last negative pulse has decayed, is the baseline that the positive
+   latch must stay above: 44.0, 46.9, 45.4 and 43.3 mV. Against the HYSP 15 thresholds of R3
+   that leaves 39.8, 47.2, 27.3 and 48.6 mV, seven to twelve times the measured sigma.
 
-R3, code-8 thresholds at every corner (``make thresholds``)
-   These figures come from the earlier 7.4 us threshold bench (0.75 mV a decision, method=gear,
-   0.2 ns step limit) and have not been rerun on the 2.3 us bench. The threshold bench at code 8,
-   referred to the latch input with the follower gain measured in
-   the same run, gave 44.3 mV at tt, 31.2 mV at ss_cold, 39.1 mV at ss_hot and 37.2 mV at
-   ff_cold (positive latch; the negative latch agreed within 1 mV where both ran at code 8).
-   The replica keeps the threshold from doubling with temperature, but ss_cold sits 25% under
-   tt, outside the 20% aimed at. The same bench with the negative latch at code 0 (a variant that
-   is not committed) gave 10.8 mV at tt, 9.6 mV at ss_hot and 10.7 mV at ff_cold for code 0, so
-   about 9 mV of every threshold is a systematic offset of the latch rather than DAC current.
-   On the 2.3 us bench with the configuration's options and the first clock generator, tt gave
-   44.89 mV for both latches. With the self-timed clock generator, the DAC transmission gates
-   and the options of commit ce38479 (``signoff sim signoff/aparx.toml threshold --corner
-   tt,ss_cold,ss_hot,ff_cold --samples 0``), code 8 gave 39.85 and 42.63 mV at tt (positive and
-   negative latch), 58.36 mV at ss_cold and 40.44 mV at ss_hot for both, and the ff_cold run
-   stopped at 0.60 us. With the breakpoint comb of F4 (the same command on the files of commit
-   f2ec38f) all four ran to the end: 40.03 and 42.34 mV at tt, 58.55 mV at ss_cold, 40.51 mV at
-   ss_hot and 39.04 mV at ff_cold (both latches where one figure is given); the comb moves a
-   threshold by at most one ramp step (2.25 mV). ss_cold now sits 46% above tt. Before the transmission gates the bit-3
-   cascode gate floated up and the DAC current at ss_cold was not defined by the replica, so the
-   older ss_cold figure (31.2 mV) does not compare. The step still does not track the corners
-   (review finding F2).
+R3 and F2, thresholds and step at every corner (``make thresholds`` and ``make steps``)
+   The threshold bench of the sign-off (2.25 mV a decision) gave code-8 thresholds of 42.37,
+   42.78, 36.01 and 47.26 mV at tt, ss_cold, ss_hot and ff_cold for the positive latch, the
+   negative latch within 0.05 mV of it. The neighbour decks of ``make steps`` ramp more slowly
+   (0.42 mV a decision) around each code's expected threshold, with both latches at the same
+   code. Their positive-latch figures, in mV, are below; the negative latch agrees within 0.3 mV.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - code 0
+        - code 8
+        - code 10
+        - code 15
+        - step, codes 0 to 15
+        - code 8 against tt
+      * - tt
+        - 0.42
+        - 41.68
+        - 52.03
+        - 83.80
+        - 5.56
+        -
+      * - ss_cold
+        - 0.43
+        - 41.11
+        - 54.24
+        - 94.09
+        - 6.24
+        - -1%
+      * - ss_hot
+        - -0.41
+        - 36.12
+        - 45.48
+        - 72.70
+        - 4.87
+        - -13%
+      * - ff_cold
+        - 0.84
+        - 45.48
+        - 57.38
+        - 91.87
+        - 6.07
+        - +9%
+
+   The step stays within 13% of tt and the code-8 threshold within 14%. Codes 0, 8, 10 and 15
+   rise in order at every corner; the other codes were not run. With the measured sigma (3.8 mV
+   at most, so 11.4 mV for three sigma), every bench code sits inside its window at every corner.
+   At ratio 14.9, code 8 lies 21 to 30 mV above the 15 mV dense-traffic baseline and 25 to 34 mV
+   under the 70 mV that a 35 ns pulse still holds at the worst phase. At ratio 9.9, HYSP 10 lies
+   22 to 34 mV above the 23 mV baseline. At ratio 4.9, HYSP 15 lies 26 to 47 mV above the 47 mV
+   baseline, 2.3 mV short at ss_hot of the 75 mV that the plan set for an 8 mV sigma. These
+   figures come from the files of commit d10d1aa.
 
 R4, switch gate-source voltage (``make divider-vgs``)
    With a 2.2 V differential pulse at ratio 4.9 and with the pulse on the troughs of the 2 Vpp
@@ -223,8 +264,45 @@ R5, power sequencing (``make power-seq``)
    VDD33 with IBIAS: the largest voltage across any lv device was 1.20 V at tt and 1.32 V at
    ff_cold, which is VDD12 itself. The largest hv gate-source voltage was 1.18 V.
 
-R7, code-8 threshold at both ends of the common-mode span
-   Not made yet; listed in signoff/pending.
+R7, code-8 threshold at both ends of the common-mode span (``make cm-span``)
+   The threshold bench with both taps moved by 91 mV, the tone's swing at ratio 9.9, gave at
+   ss_cold 47.24 mV with the common mode 91 mV low, 42.78 mV at the nominal level and 40.33 mV
+   91 mV high, and at ff_cold 56.30, 47.26 and 40.57 mV (positive latch; the negative latch
+   within 0.1 mV). A lower common mode gives the pair less overdrive, so its gm falls against
+   the DAC current. At HYSP 10, which sits 1.25 to 1.32 times code 8, the low end at ff_cold
+   comes to about 71 mV, still 21 mV under the 92 mV ceiling of ratio 9.9. Files of commit
+   d10d1aa.
+
+F3, each latch alone and beside its neighbour (``make neighbour``)
+   The neighbour decks ramp at 0.42 mV a decision. The alone decks drop the other latch from
+   rx_core and give the clock generator the remaining latch's DEC twice. At ss_cold, with both
+   latches at the same code:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - code
+        - alone (mV)
+        - beside the neighbour (mV)
+        - difference (mV)
+      * - 0
+        - 0.31
+        - 0.43
+        - +0.12
+      * - 8
+        - 41.65
+        - 41.11
+        - -0.54
+      * - 15
+        - 86.80
+        - 94.09
+        - +7.29
+
+   Both latches gave the same figures within 0.05 mV. The first cut moved the positive latch's
+   code-8 threshold by 8.1 mV, and the 16u pair with 8u dummies by 7.8 mV (the same decks on a
+   scratch copy). The dummies are sized for code 8. At code 15 the neighbour decides a 94 mV
+   input, and its kick is no longer cancelled by dummies of that size; it stays in
+   signoff/pending (neighbour_kickback). Files of commit d10d1aa.
 
 Crossed corners (``make crossed``, records/crossed.toml)
    Each block's shortest bench ran once at seven crossings of the specification's ranges:
@@ -248,6 +326,147 @@ Crossed corners (``make crossed``, records/crossed.toml)
    spread but under no limit, ff_hot_low puts the follower common mode at 0.60 V (0.71 to 0.87 V
    at the locked corners). The passive corners change nothing but the divider, because bias,
    latch and clock generator hold no rppd.
+
+F1, threshold shift for a 10 mV gate offset (``make sensitivity``)
+   The sensitivity bench puts a source in series with the gate of one device at a time (one
+   device of each matched pair), sets it to 10 mV, and finds the positive latch's
+   code-8 threshold on a 20 to 80 mV ramp at ss_cold (0.625 mV a decision, so shifts under about
+   0.6 mV are at the bench's resolution). A device's share of sigma is the shift per millivolt
+   times its threshold sigma from the kit's mismatch model, times the square root of two for a
+   pair. The first columns are the first cut (commit e94ad8e, with the same bench and a device
+   list without the dummies), the last ones the latch of commit d10d1aa. Devices not listed
+   (DAC cascodes, the reset of DP and DN, the NAND of DEC) moved the threshold by one decision or
+   less.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - device
+        - first cut
+        - shift (mV)
+        - share (mV)
+        - now
+        - shift (mV)
+        - share (mV)
+      * - input pair (XM1, XM2)
+        - 8u/0.5u
+        - -13.13
+        - 3.62
+        - 16u/0.5u
+        - -10.81
+        - 2.11
+      * - regeneration NMOS (XM3, XM4)
+        - 2u/0.13u
+        - -5.64
+        - 6.10
+        - 4u/0.5u
+        - -2.50
+        - 0.97
+      * - regeneration PMOS (XM5, XM6)
+        - 1u/0.13u
+        - -0.64
+        - 0.55
+        - 1u/0.13u
+        - 0.00
+        - 0.00
+      * - output precharge (XP1, XP2)
+        - 0.5u/0.13u
+        - 0.61
+        - 0.74
+        - 0.5u/0.13u
+        - 0.00
+        - 0.00
+      * - sense inverters (XSNP, XSNN)
+        - 0.5u/0.13u
+        - 0.61
+        - 1.32
+        - 0.5u/0.13u
+        - 0.00
+        - 0.00
+      * - kickback dummies (XMD1, XMD2)
+        - none
+        - 
+        - 
+        - 20u/0.5u
+        - -0.84
+        - 0.15
+      * - equaliser (XPE)
+        - 1u/0.13u
+        - 0.62
+        - 0.38
+        - 4u/0.13u
+        - -0.02
+        - 0.01
+      * - tail switch (XMT)
+        - 4u/0.13u
+        - -0.65
+        - 0.35
+        - 4u/0.13u
+        - -0.85
+        - 0.46
+      * - DAC bit 3 (XU3)
+        - 7.2u/2u
+        - 3.21
+        - 0.33
+        - 7.2u/2u ng=8
+        - 3.62
+        - 0.37
+      * - DAC half unit (XUH)
+        - 0.45u/2u
+        - 0.61
+        - 0.25
+        - 0.45u/2u
+        - 0.40
+        - 0.16
+      * - followers (XMP1, XMP2)
+        - 48u/1u
+        - -9.38
+        - 0.86
+        - 48u/1u
+        - -9.99
+        - 0.92
+      * - replica input (XMRI)
+        - 0.5u/0.5u
+        - 0.61
+        - 0.48
+        - 0.5u/0.5u
+        - 1.25
+        - 0.97
+      * - replica tail (XMRT)
+        - 0.15u/0.13u
+        - 0.61
+        - 1.70
+        - 0.15u/0.13u
+        - 0.40
+        - 1.12
+      * - replica diode (XMPD)
+        - 36u/1u
+        - 6.85
+        - 0.25
+        - 12u/1u
+        - 5.37
+        - 0.34
+      * - replica mirror (XMPU1)
+        - 16u/1u
+        - -5.64
+        - 0.31
+        - 16u/1u
+        - -5.00
+        - 0.28
+      * - reference unit (XMUM1)
+        - 1u/2u
+        - -0.64
+        - 0.18
+        - 1u/2u
+        - -0.84
+        - 0.23
+
+   The shares add up, in quadrature, to 7.6 mV for the first cut and 3.0 mV now, against the
+   sample sigma of 9.13 and 3.26 mV (positive latch, 50 samples). The bench moves thresholds
+   only, so the kit's mobility and size mismatch and the devices left out are not in that sum.
+   The wider pair and the longer regeneration devices took the
+   two largest shares from 3.6 and 6.1 mV to 2.1 and 1.0 mV. The replica's tail copy at the
+   minimum size is now the third largest share (1.1 mV). It moves both latches together.
 
 F6, clock generator against an ideal SAMPLE source (``signoff sim records/clockgen.toml threshold_ideal`` and ``signoff sim signoff/aparx.toml threshold``, ``--corner ss_cold``, 50 samples)
    These batches ran on the files of commit 95f1e28 with the plain PULSE bench clock of commit

@@ -335,6 +335,15 @@ charge its gates take pulls OUTP and OUTN apart in proportion to that input. Fix
 -3.1 mV and past the ramp, and the code-15 difference from +23.6 to +15.3, +9.2, +4.1 and
 -0.9 mV (scratch runs of the neighbour decks at ss_cold).
 
+**A follower pair for each latch did not stop the neighbour's kick.** Each latch was given its
+own follower pair at half the width and current, so that the tap load and the power stayed the
+same. With the 20u dummies of the shared design, the code-8 threshold at ss_cold came out at
+47.0 mV alone and 52.0 mV beside the neighbour, and the code-15 threshold beside the neighbour
+passed the top of the ramp (104.5 mV, against 97.5 mV alone). The neighbour's kick reaches the
+shared taps through the large gate-source capacitance of its own followers, and the taps sit
+behind the divider's 4.1 kOhm at ratio 14.9. Fix: none; the shared followers with the 20u
+dummies stay, which put the two figures within 0.5 mV at code 8.
+
 **Gate offsets by `alter` had no effect.** The first sensitivity bench changed `delvto` of one
 PSP instance with `alter` before each run. `show` printed the new value, but no threshold
 moved. Fix: the sensitivity bench runs on copies of the latch, buffer and bias with a voltage
