@@ -39,8 +39,8 @@ XPE DP SAMPLE DN VDD12 sg13_lv_pmos w=4u l=0.13u
 
 * hysteresis DAC on the INN-side integration node
 * DN is the node that must win at zero input, so INP has to overcome the DAC current.
-* Each bit is k fingers of 0.9u/2u under k fingers of 0.9u/0.5u (5.9 uA a unit at tt, about
-* 5 mV a code). Single wide devices were not linear: the model's narrow-width effect gave a
+* Each bit is k fingers of 0.9u/2u under k fingers of 0.9u/0.5u (6.8 uA a unit at tt, about
+* 5.6 mV a code). Single wide devices were not linear: the model's narrow-width effect gave a
 * 7.2u device 1.5 times the current of eight 0.9u units.
 * 0.5u/0.13u gate switches and inverters: static code pins, minimum size
 * Each on bit passes VBNC through a full transmission gate. An NMOS alone is barely on with

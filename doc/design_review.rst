@@ -101,8 +101,8 @@ that made them. A run that has not been made yet says so.
      - The step per code does not track over the corners (2.45 mV at ss_cold, 4.19 mV at tt),
        and HYSP 15 reaches only 48 mV at ss_cold against a 41 to 47 mV baseline at ratio 4.9.
      - serious
-     - The replica's current reaches the DAC at 3.3 to 1 per unit (7 times the first cut's unit
-       current), the DAC bits are fingers of the unit, and the wider pair and the dummies took
+     - The replica's current reaches the DAC at 3.3 to 1 per unit (2.9 times the first cut's unit
+       current at tt), the DAC bits are fingers of the unit, and the wider pair and the dummies took
        most of the kick out of the decision. Code 8 now lies within -15 and +12% of tt at every
        corner, and HYSP 15 at 71 mV or more.
      - recorded runs R1 and R3 below; rows bit_errors_ratio_4p9, cm_tone_ratio_9p9,
@@ -243,7 +243,13 @@ R3 and F2, thresholds and step at every corner (``make thresholds`` and ``make s
         - 6.07
         - +9%
 
-   The step stays within 13% of tt and the code-8 threshold within 14%. Codes 0, 8, 10 and 15
+   The first cut, on the same decks (files of commit e94ad8e), gave code 0, 8 and 10 at 2.50,
+   35.69 and 42.22 mV at tt, 3.34, 49.43 and (code 15) 83.23 mV at ss_cold, 2.09, 34.00 and
+   39.88 mV at ss_hot and 2.92, 33.91 and 40.30 mV at ff_cold; code 15 lay under the decks'
+   64.5 mV window at tt, ss_hot and ff_cold. Its step from code 0 to 8 ran from 3.9 mV (ff_cold)
+   to 5.8 mV (ss_cold), and its code-8 threshold sat 38% above tt at ss_cold.
+
+   The step now stays within 13% of tt and the code-8 threshold within 14%. Codes 0, 8, 10 and 15
    rise in order at every corner; the other codes were not run. With the measured sigma (3.8 mV
    at most, so 11.4 mV for three sigma), every bench code sits inside its window at every corner.
    At ratio 14.9, code 8 lies 21 to 30 mV above the 15 mV dense-traffic baseline and 25 to 34 mV
@@ -276,56 +282,45 @@ R7, code-8 threshold at both ends of the common-mode span (``make cm-span``)
 F3, each latch alone and beside its neighbour (``make neighbour``)
    The neighbour decks ramp at 0.42 mV a decision. The alone decks drop the other latch from
    rx_core and give the clock generator the remaining latch's DEC twice. At ss_cold, with both
-   latches at the same code:
+   latches at the same code, for the first cut (the same decks on the files of commit e94ad8e)
+   and now (commit d10d1aa), in mV:
 
    .. list-table::
       :header-rows: 1
 
       * - code
-        - alone (mV)
-        - beside the neighbour (mV)
-        - difference (mV)
+        - first cut alone
+        - first cut beside
+        - difference
+        - now alone
+        - now beside
+        - difference
       * - 0
+        - 2.53
+        - 3.34
+        - +0.81
         - 0.31
         - 0.43
         - +0.12
       * - 8
+        - 37.20
+        - 49.43
+        - +12.23
         - 41.65
         - 41.11
         - -0.54
       * - 15
+        - under 64.5
+        - 83.23
+        - over +18.7
         - 86.80
         - 94.09
         - +7.29
 
-   Both latches gave the same figures within 0.05 mV. The first cut moved the positive latch's
-   code-8 threshold by 8.1 mV, and the 16u pair with 8u dummies by 7.8 mV (the same decks on a
-   scratch copy). The dummies are sized for code 8. At code 15 the neighbour decides a 94 mV
-   input, and its kick is no longer cancelled by dummies of that size; it stays in
-   signoff/pending (neighbour_kickback). Files of commit d10d1aa.
-
-Crossed corners (``make crossed``, records/crossed.toml)
-   Each block's shortest bench ran once at seven crossings of the specification's ranges:
-   ff at 1.08 V and 125 C with bcs passives (ff_hot_low), ff cold with wcs passives
-   (ff_cold_rcwcs), ss cold and hot with bcs passives (ss_cold_rcbcs, ss_hot_rcbcs), ss at
-   1.32 V and -40 C (ss_cold_high), and the skewed MOS corners sf and fs at 27 C and 1.2 V. The
-   cells were those of commit ce38479. divider_tb and bias_tb ran with the options before
-   ``abstol`` and ``vntol`` were added, and the threshold and latch_tb runs with ``trtol=3`` on
-   top of the committed options.
-
-   Two cases fail. The threshold bench at sf_typ stops with "timestep too small" at 0.60 us,
-   mid-way through a rising CLK edge, like the stops of F4. The clock generator bench at
-   ss_cold_high puts SQB 162 mV above VDD12, against 124 mV at ss_cold and the 100 mV aimed at.
-   Both were listed in signoff/pending. With the breakpoint comb of F4 the threshold bench at
-   sf_typ ran to the end, with code-8 thresholds of 33.8 mV on both latches (``signoff sim
-   records/crossed.toml threshold --corner sf_typ --samples 0``); the other crossings were not
-   run again. Nothing else misses: the divider ratio error stays within
-   0.31% (ss_cold_rcbcs), the largest switch Vgs is 2.82 V (ff_cold_rcwcs, limit 3.3 V), the
-   follower currents stay within 15.0 +/- 0.1 uA, SAMPLE lasts 0.50 to 1.13 ns, and the code-8
-   threshold runs from 33.6 mV (ff_hot_low) to 58.6 mV (ss_cold_rcbcs). Outside the locked
-   spread but under no limit, ff_hot_low puts the follower common mode at 0.60 V (0.71 to 0.87 V
-   at the locked corners). The passive corners change nothing but the divider, because bias,
-   latch and clock generator hold no rppd.
+   Both latches gave the same figures within 0.1 mV. The first cut's alone run at code 15 hit
+   from the start of the deck's ramp (64.5 to 104.5 mV), so only a bound is known. The dummies
+   are sized for code 8. At code 15 the neighbour decides a 94 mV input, and its kick is no
+   longer cancelled by dummies of that size; it stays in signoff/pending (neighbour_kickback).
 
 F1, threshold shift for a 10 mV gate offset (``make sensitivity``)
    The sensitivity bench puts a source in series with the gate of one device at a time (one
@@ -501,6 +496,8 @@ F7, bench clock edges
    samples, 50 threshold samples and the nominal threshold at every corner), nor the runs of
    the faults check. In the run of commit eb9ee1f, before the keeper nodeset, 8-bit sample 35
    stopped at 38.9 ns (doc/failures.md, "Keeper flipped 39 ns into the run").
+   The clean-clone CI run of commit 1338969, with the latch of F1 to F3, ran the same 116 runs
+   and the faults check without a stop.
 
 F9, DAC-side fault (``signoff sim signoff/aparx.toml threshold --corner tt --samples 0`` on a patched copy)
    With tests/faults/dac_on_inp_side.patch applied, the positive latch's code-8 threshold reads
@@ -508,6 +505,10 @@ F9, DAC-side fault (``signoff sim signoff/aparx.toml threshold --corner tt --sam
    negative latch reads 36.68 mV (the NAND-held latch of commit 95f1e28). The faults check of the
    clean-clone CI run of commit d2675fe applied the regenerated patch at every corner and caught
    it (42 s).
+   Regenerated for the latch of F1 to F3 (files of commit 1338969 with the patch of the
+   following commit), the faulted positive latch reads -49.83 mV at tt and the negative latch
+   51.81 mV, 9.4 mV above its own figure: the faulted latch decides a large input at every edge,
+   and the dummies are sized for code 8 (F3).
 
 F8, decoder through d_cosim (``signoff sim signoff/aparx.toml prbs --corner tt --samples 0``)
    The kit-cell run used the files of commit 34addc7 and the d_cosim run those of the commit

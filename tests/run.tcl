@@ -286,6 +286,20 @@ test offset-2 {a device that is not in the cell fails} -body {
         pair pair_offset [file join $work offset_bad.spice] XM9 2>@1}
 } -result 1
 
+# planted faults
+
+test fault-1 {the committed DAC-side patch is what its generator writes from the committed cells} -body {
+    set out [file join $work dac_on_inp_side.patch]
+    exec tclsh [file join $root tests faults make_dac_on_inp_side.tcl] $out
+    set handle [open $out]
+    set written [read $handle]
+    close $handle
+    set handle [open [file join $root tests faults dac_on_inp_side.patch]]
+    set committed [read $handle]
+    close $handle
+    expr {$written eq $committed}
+} -result 1
+
 # CPU account
 
 test cpu-1 {iterations and CPU seconds per simulated microsecond, samples of a corner together} -body {

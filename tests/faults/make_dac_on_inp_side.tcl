@@ -2,7 +2,7 @@
 # Writes tests/faults/dac_on_inp_side.patch from the committed cells/latch.spice and
 # cells/rx_core.spice: a copy of the latch with every DAC drain on DP, and the DAC load copy on
 # DN, appended to rx_core and used for the positive latch.
-# Usage: tclsh tests/faults/make_dac_on_inp_side.tcl
+# Usage: tclsh tests/faults/make_dac_on_inp_side.tcl [OUT]
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 proc slurp {path} {
@@ -56,7 +56,9 @@ foreach {path lines} [list $before $core $after $faulted] {
 catch {exec diff -u --label a/cells/rx_core.spice --label b/cells/rx_core.spice $before $after} diff
 file delete $before $after
 
-set channel [open [file join $root tests faults dac_on_inp_side.patch] w]
+# the committed patch, or the file named on the command line
+set out [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root tests faults dac_on_inp_side.patch]}]
+set channel [open $out w]
 puts $channel "Deliberate test bug: the positive latch gets a copy of the latch whose hysteresis DAC sinks
 from the INP-side integration node. That latch then wins at zero input and its threshold
 changes sign, so it reports a hit with no pulse while the negative latch is unchanged.

@@ -19,38 +19,41 @@ other block is transistors, simulated as schematics with estimated wire loads.
  IBIAS -- bias -- follower sources, DAC unit current from a replica of the latch input device
 ```
 
+`make` runs the receiver on the 32-bit pattern at the typical corner, and `make test` runs the
+measurement tests and then the whole sign-off (21 minutes on eight cores in the last CI run).
+
 ## Results
 
 Every figure is from schematics with estimated wire loads, from the clean-clone `.ci/run` of
-commit d2675fe (CI). No layout is drawn yet, so no figure is extracted, although the
+commit 1338969 (CI). No layout is drawn yet, so no figure is extracted, although the
 specification asks for extracted figures in several rows.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | function_typical: bit errors, 32-bit pattern, ratio 4.9 | 0 | 0 | | | | met |
 | bit errors, 32-bit pattern, ratio 4.9 | 0 | 0 | 0 | 0 | 0 | met |
-| delay, worst of 16 pulses | 100 ns | 26.27 ns | 27.00 ns | 26.98 ns | 25.86 ns | met |
-| power at 2 Mbps | 0.8 mW | 0.268 mW | | | | met |
-| threshold sigma, positive latch, 50 samples | 8 mV | | 9.13 mV | | | open |
-| threshold sigma, negative latch, 50 samples | 8 mV | | 7.71 mV | | | met |
+| delay, worst of 16 pulses | 100 ns | 26.37 ns | 27.11 ns | 27.13 ns | 25.92 ns | met |
+| power at 2 Mbps | 0.8 mW | 0.415 mW | (0.368 mW) | (0.258 mW) | (0.608 mW) | met |
+| threshold sigma, positive latch, 50 samples | 8 mV | | 3.26 mV | | | met |
+| threshold sigma, negative latch, 50 samples | 8 mV | | 3.79 mV | | | met |
 | yield, ratio 14.9, code 8, 50 samples | 48 of 50 | | 50 of 50 error-free | | | met |
 | bit errors with the 1 MHz tone, ratio 9.9 | 0 | 0 | 0 | 0 | 0 | met |
 | stretch: bit errors at 5 Mbps | 0 | 0 | 0 | 0 | 0 | met, printed |
-| stretch: threshold sigma, 50 samples | 4 mV | | 9.13 / 7.71 mV | | | missed, printed |
-| own row: code-8 threshold inside 23 to 62 mV, positive / negative | | 36.0 / 35.9 mV | 51.7 / 51.7 mV | 33.7 / 33.7 mV | 33.8 / 33.7 mV | met |
+| stretch: threshold sigma, 50 samples | 4 mV | | 3.26 / 3.79 mV | | | met, printed |
+| own row: code-8 threshold inside 23 to 62 mV, positive / negative | | 42.4 / 42.4 mV | 42.8 / 42.8 mV | 36.0 / 36.0 mV | 47.3 / 47.3 mV | met |
 | model threshold against the core | 6 mV | model not built | | | | open |
 | decoder bench, slack and routing | 0 failures, slack 0 | decoder bench and flow not built | | | | open |
 
-Every open row is listed with its reason in `signoff/pending`, which CI prints. No run of the
-sign-off stopped in the solver. The positive latch misses its sigma row: its bare tail switch
-lets the SAMPLE edge and the small regeneration devices set most of the spread (review findings
-F1 and F6), and the current-defined latch that answers it is not built yet. The planted DAC-side
-fault fails the own code-8 row at every corner (review finding F9).
+Power is judged at tt only; the figures in brackets come from the same runs. Every open row is
+listed with its reason in `signoff/pending`, which CI prints, together with the project's own
+open items: the CPU budget, the latch tail that the plan asks for, and the neighbour's kick at
+code 15. No run of the sign-off stopped in the solver. The planted DAC-side fault fails the own
+code-8 row at every corner (review finding F9).
 
 ![32-bit pattern at tt](doc/img/prbs_tt.png)
 
 The plot is written by `scripts/plot_prbs.py` from the table that the prbs deck left at tt in
-the CI run of commit d2675fe.
+the CI run of commit 1338969.
 
 ## Commands
 
@@ -73,46 +76,47 @@ prints.
 
 ngspice prints its Newton iterations and CPU seconds after every run (`rusage all`), and
 `make cpu` sums them per bench and corner from the run folders of the last sign-off run. The
-table is that sum over the clean-clone `.ci/run` of commit d2675fe (CI), with eight or more
-single-thread runs side by side on the eight cores (for its first half other simulations ran
-beside it). The budget is the plan's, on an idle core: 12,000 iterations and 20 CPU s per
-simulated microsecond for the whole receiver, half that for the threshold bench.
+table is that sum over the clean-clone `.ci/run` of commit 1338969 (CI), with eight
+single-thread runs side by side on the eight cores and nothing else on the machine. The budget
+is the plan's, on an idle core: 12,000 iterations and 20 CPU s per simulated microsecond for the
+whole receiver, half that for the threshold bench.
 
 | bench | corner | runs | simulated us | iterations / us | CPU s / us | iterations / run | CPU s / run |
 |---|---|---|---|---|---|---|---|
-| prbs | tt | 1 | 16.12 | 14249 | 53.0 | 229759 | 855 |
-| prbs | ss_cold | 1 | 16.12 | 14912 | 56.2 | 240450 | 906 |
-| prbs | ss_hot | 1 | 16.12 | 14072 | 52.9 | 226903 | 852 |
-| prbs | ff_cold | 1 | 16.12 | 14623 | 55.6 | 235802 | 896 |
-| cmtone | tt | 1 | 5.38 | 14148 | 38.1 | 76047 | 205 |
-| cmtone | ss_cold | 1 | 5.38 | 14897 | 38.8 | 80073 | 208 |
-| cmtone | ss_hot | 1 | 5.38 | 14234 | 34.1 | 76508 | 183 |
-| cmtone | ff_cold | 1 | 5.38 | 14469 | 36.0 | 77771 | 193 |
-| pattern8 | ss_cold | 50 | 206.25 | 14939 | 43.9 | 61624 | 181 |
-| prbs5m | tt | 1 | 6.64 | 14289 | 32.7 | 94950 | 218 |
-| prbs5m | ss_cold | 1 | 6.64 | 15008 | 34.5 | 99730 | 229 |
-| prbs5m | ss_hot | 1 | 6.64 | 14262 | 27.5 | 94773 | 183 |
-| prbs5m | ff_cold | 1 | 6.64 | 14612 | 29.9 | 97097 | 199 |
-| threshold | tt | 1 | 2.30 | 14062 | 14.7 | 32342 | 34 |
-| threshold | ss_cold | 51 | 117.30 | 14902 | 29.1 | 34275 | 67 |
-| threshold | ss_hot | 1 | 2.30 | 14006 | 13.4 | 32213 | 31 |
-| threshold | ff_cold | 1 | 2.30 | 14558 | 15.3 | 33483 | 35 |
+| prbs | tt | 1 | 16.12 | 14586 | 21.9 | 235197 | 352 |
+| prbs | ss_cold | 1 | 16.12 | 15652 | 24.2 | 252394 | 390 |
+| prbs | ss_hot | 1 | 16.12 | 15078 | 22.6 | 243128 | 364 |
+| prbs | ff_cold | 1 | 16.12 | 14887 | 23.5 | 240053 | 379 |
+| cmtone | tt | 1 | 5.38 | 14479 | 19.7 | 77827 | 106 |
+| cmtone | ss_cold | 1 | 5.38 | 15719 | 21.6 | 84487 | 116 |
+| cmtone | ss_hot | 1 | 5.38 | 15011 | 20.1 | 80686 | 108 |
+| cmtone | ff_cold | 1 | 5.38 | 14984 | 21.9 | 80537 | 118 |
+| pattern8 | ss_cold | 50 | 206.25 | 15854 | 23.8 | 65396 | 98 |
+| prbs5m | tt | 1 | 6.64 | 14656 | 19.3 | 97391 | 128 |
+| prbs5m | ss_cold | 1 | 6.64 | 15747 | 22.0 | 104642 | 146 |
+| prbs5m | ss_hot | 1 | 6.64 | 15099 | 23.3 | 100334 | 155 |
+| prbs5m | ff_cold | 1 | 6.64 | 14900 | 23.6 | 99012 | 157 |
+| threshold | tt | 1 | 2.30 | 14320 | 11.0 | 32935 | 25 |
+| threshold | ss_cold | 51 | 117.30 | 15470 | 13.5 | 35580 | 31 |
+| threshold | ss_hot | 1 | 2.30 | 14682 | 11.5 | 33769 | 26 |
+| threshold | ff_cold | 1 | 2.30 | 14554 | 11.7 | 33474 | 27 |
 
-The runs of that sign-off add up to 295 CPU minutes of ngspice: the spec check took 2,309 s and
-the faults check 42 s, and the whole `.ci/run` 39 minutes 17 s on eight cores. The clean-clone
-`.ci/run` of commit 38cff95, which changed only documents and open items, ran alone on the
-machine in 26 minutes 37 s (spec check 1,557 s, faults check 34 s) with the same verdicts. The receiver
-holds 269 PSP transistors (divider 86, rx_core 124, clock generator 31, bias 28), and the
-decoder runs from its RTL through d_cosim. Every bench misses the iteration budget by 17 to 25%
-(the threshold bench by 2.5 times), and the CPU seconds per microsecond are 1.4 to 2.8 times the
-budget under this load. A scratch run of the 32-bit pattern at tt on a quieter host, with an
-earlier state of the same clock generator, the options without `chgtol` and the plain PULSE
-bench clock, took 163,804 iterations and 307 s (10,170 iterations and 19.0 CPU s per
-microsecond), so the bench clock's forced time points (F7) and the tighter charge tolerance
-cost about 40% more iterations. That run would have met the budget, but the same setup stopped
-in the solver at ff_cold. Both misses are listed in `signoff/pending` (cpu_budget).
-The CPU seconds of one iteration move by 30 to 70% with the machine's load, so iterations per
-simulated microsecond are the steadier figure.
+The runs of that sign-off add up to 151 CPU minutes of ngspice: the spec check took 1,228 s and
+the faults check 31 s, and the whole `.ci/run` 21 minutes 9 s on eight cores. The receiver holds
+273 PSP transistors (divider 86, rx_core 128, clock generator 31, bias 28), and the decoder runs
+from its RTL through d_cosim. The wider latch devices raised the iterations by 2 to 6% against
+the CI run of commit d2675fe, which took 14,072 to 15,008 iterations per microsecond on the same
+benches. Every receiver bench misses the iteration budget by 21 to 32% and the threshold bench
+by 2.4 to 2.6 times. The CPU seconds per microsecond run from 0.96 to 1.21 times the budget for
+the receiver benches and from 1.10 to 1.35 times for the threshold bench. A scratch run of the 32-bit pattern at
+tt on a quieter host, with an earlier state of the same clock generator, the options without
+`chgtol` and the plain PULSE bench clock, took 10,170 iterations per microsecond, so the bench
+clock's forced time points (F7) and the tighter charge tolerance cost about 40% more
+iterations. That setup stopped in the solver at ff_cold. The misses are listed in
+`signoff/pending` (cpu_budget). The CPU seconds of one iteration move by 30 to 70% with the
+machine's load (in the CI run of commit d2675fe, with other simulations beside it, a 32-bit run
+took 3.7 ms an iteration, against 1.5 ms here), so iterations per simulated microsecond are the
+steadier figure.
 
 ## Layout of the project
 

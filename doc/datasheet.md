@@ -39,7 +39,7 @@ strobe period after a sample in which both latches hit, which is not a pin.
 
 ### Receiver
 
-All figures in this section come from the clean-clone `.ci/run` of commit d2675fe (schematic).
+All figures in this section come from the clean-clone `.ci/run` of commit 1338969 (schematic).
 The 32-bit pattern runs at ratio 4.9 with HYSP 15 and HYSN 8, the tone pattern at ratio 9.9 with
 HYSP 10 and HYSN 8, and the 8-bit pattern at ratio 14.9 with code 8 on both latches. The tone
 and 8-bit patterns start with the coupling capacitors at the baseline of dense traffic.
@@ -47,46 +47,57 @@ and 8-bit patterns start with the coupling capacitors at the baseline of dense t
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | bit errors, 32-bit pattern | 0 | 0 | 0 | 0 |
-| delay, worst of 16 pulses (ns) | 26.27 | 27.00 | 26.98 | 25.86 |
-| power at 2 Mbps (mW) | 0.268 | 0.247 | 0.187 | 0.365 |
+| delay, worst of 16 pulses (ns) | 26.37 | 27.11 | 27.13 | 25.92 |
+| power at 2 Mbps (mW) | 0.415 | 0.368 | 0.258 | 0.608 |
 | bit errors with the 1 MHz tone, ratio 9.9 | 0 | 0 | 0 | 0 |
 | bit errors at 5 Mbps | 0 | 0 | 0 | 0 |
 | 8-bit pattern decoded without error, 50 mismatch samples | | 50 of 50 | | |
 
 The bench bus measured 2.19 V and -2.20 V peaks with 35.0 ns and 129.9 to 130.0 ns decay at every
-corner.
+corner. Power rose from 0.268 mW at tt with the first latch, because the DAC unit is now 2.9 times as
+large (HYSP 15 and HYSN 8 take about 105 and 58 uA at tt, through the reset devices too).
 
 ![32-bit pattern at tt](img/prbs_tt.png)
 
 The plot is written by `scripts/plot_prbs.py` from the table that the prbs deck left at tt in
-the CI run of commit d2675fe.
+the CI run of commit 1338969.
 
 ### Thresholds
 
-Thresholds are referred to the latch input with the follower gain measured in the same run
-(`threshold` bench, slow ramps through the tap resistance at ratio 14.9, 2.25 mV a decision).
+Thresholds are referred to the latch input with the follower gain measured in the same run.
+The code-8 row of the sign-off comes from the `threshold` bench (slow ramps through the tap
+resistance at ratio 14.9, 2.25 mV a decision). The code rows come from the neighbour decks of
+`make steps` (files of commit d10d1aa), which ramp at 0.42 mV a decision around each code with
+both latches at the same code; the negative latch agrees with the positive one within 0.3 mV.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| code 8, positive / negative latch (mV) | 36.00 / 35.94 | 51.74 / 51.72 | 33.68 / 33.72 | 33.75 / 33.74 |
-| code 8, reference solver settings (mV) | 35.99 | 51.76 | 35.99 | 33.74 |
+| code 8, sign-off bench, positive / negative latch (mV) | 42.37 / 42.42 | 42.78 / 42.79 | 36.01 / 36.01 | 47.26 / 47.25 |
+| code 0 (mV) | 0.42 | 0.43 | -0.41 | 0.84 |
+| code 8 (mV) | 41.68 | 41.11 | 36.12 | 45.48 |
+| code 10 (mV) | 52.03 | 54.24 | 45.48 | 57.38 |
+| code 15 (mV) | 83.80 | 94.09 | 72.70 | 91.87 |
+| step, codes 0 to 15 (mV) | 5.56 | 6.24 | 4.87 | 6.07 |
 
-The first line comes from the CI run of commit d2675fe, the second from the same bench with
-gear, `reltol=1e-4` and a 0.05 ns step limit (a scratch configuration outside the project), so
-the committed solver options stay within one ramp step. At ss_cold the code-8 threshold sits 44%
-above tt, outside the 20% aimed at (review finding F2).
+Each latch sinks (HYS + 0.5) units of about 6.8 uA at tt from its INN-side integration node,
+and the unit follows a replica of the input device, so the step stays within 13% of tt over
+the corners. Only codes 0, 8, 10 and 15 have been run; they rise in that order at every corner.
+At the ends of the common-mode span that the 1 MHz tone sweeps at ratio 9.9 (91 mV either way),
+code 8 reads 47.2 and 40.3 mV at ss_cold and 56.3 and 40.6 mV at ff_cold (`make cm-span`); a
+lower common mode raises the threshold.
 
-Over the 50 fixed-seed mismatch samples at ss_cold of the same CI run, the sample standard
-deviation is 9.13 mV for the positive latch and 7.71 mV for the negative one, against 8 mV in
-the specification, with means of 52.3 and 51.4 mV (27.0 to 69.7 and 36.0 to 67.4 mV). The mismatch
-draws follow the order of the devices in the deck, so these samples are not the same draws as
-those of earlier runs. The step per code was last measured with the first clock generator (3.6
-to 4.3 mV a code at tt over a systematic offset of about 9 mV), and the code-0 thresholds have not
-been rerun since.
+Over the 50 fixed-seed mismatch samples at ss_cold of the CI run of commit 1338969, the sample
+standard deviation is 3.26 mV for the positive latch and 3.79 mV for the negative one, with
+means of 42.0 and 42.3 mV (33.8 to 49.6 and 33.8 to 51.8 mV). The two latches' samples
+correlate with a coefficient of 0.50, so about 2.5 mV of each sigma is common to both, which
+points at the shared DAC reference. The sensitivity bench (`make sensitivity`, doc/design_review.rst) puts the input
+pair's share at 2.1 mV, the regeneration devices' at 1.0 mV, the followers' at 0.9 mV and the
+replica's tail copy at 1.1 mV.
 
-The lowest usable HYSP follows from the threshold windows of the plan (the baseline of dense
-traffic plus three sigma below, and 0.47 of the pulse peak above). It is not given yet, because
-the step per code and the baseline stress have not been rerun.
+The lowest usable HYSP per ratio is not given yet, because only four codes have been run. With
+the baselines of the stress run (43 to 47 mV at ratio 4.9 after alternating traffic, and the
+plan's 23 and 15 mV at ratios 9.9 and 14.9), the bench codes sit 21 mV or more above their
+baselines at every corner, more than five times the measured sigma.
 
 ### Blocks
 
@@ -98,17 +109,18 @@ the step per code and the baseline stress have not been rerun.
 | tap 63% settling, DIV 0 (ns) | 1.64 | 1.69 | 2.07 | 1.39 | divider_tb |
 | follower source current (uA) | 15.03 | 14.98 | 15.01 | 15.06 | bias_tb |
 | follower output common mode (V) | 0.759 | 0.873 | 0.705 | 0.761 | bias_tb |
-| DAC reference unit current (uA) | 2.63 | 2.64 | 1.40 | 3.91 | bias_tb |
-| bias power, follower currents apart (uW) | 55 | 50 | 32 | 84 | bias_tb |
-| SAMPLE width at a 10 mV input, rising / falling CLK edge (ns) | 0.79 / 0.78 | 1.32 / 1.30 | 1.20 / 1.19 | 0.54 / 0.53 | clockgen_tb |
-| CLK to SAMPLE (ns) | 0.13 | 0.21 | 0.21 | 0.09 | clockgen_tb |
-| SAMPLE rise / fall time (ps) | 95 / 92 | 125 / 128 | 139 / 140 | 67 / 65 | clockgen_tb |
-| worst node below VSS / above VDD12 (mV) | 42 / 60 | 92 / 82 | 53 / 62 | 56 / 47 | clockgen_tb |
-| clock generator power (uW) | 9.3 | 7.3 | 7.3 | 11.8 | clockgen_tb |
+| DAC reference unit current (uA) | 7.59 | 7.62 | 4.03 | 11.31 | bias_tb |
+| bias power, follower currents apart (uW) | 85 | 77 | 46 | 132 | bias_tb |
+| SAMPLE width at a 10 mV input, rising / falling CLK edge (ns) | 1.03 / 1.02 | 1.60 / 1.58 | 1.50 / 1.48 | 0.63 / 0.63 | clockgen_tb |
+| CLK to SAMPLE (ns) | 0.14 | 0.22 | 0.22 | 0.09 | clockgen_tb |
+| SAMPLE rise / fall time (ps) | 99 / 95 | 134 / 134 | 149 / 145 | 72 / 69 | clockgen_tb |
+| worst node below VSS / above VDD12 (mV) | 42 / 60 | 83 / 82 | 53 / 62 | 56 / 46 | clockgen_tb |
+| clock generator power (uW) | 10.1 | 7.9 | 7.9 | 12.8 | clockgen_tb |
 
 The block benches run through `signoff sim records/NAME.toml BENCH --corner CORNER` on the
-committed cells, with the configuration's solver options for the clock generator rows (files of
-commit eb9ee1f) and each bench's own earlier options for the others. SAMPLE lasts as long as the
+committed cells. The bias and clock generator rows come from the files of commit 1338969 with
+the configuration's solver options, the divider rows from earlier runs with each bench's own
+options (the divider has not changed since). SAMPLE lasts as long as the
 slower latch takes to decide, and every node of the clock generator stays within 0.1 V of the
 rails at every corner. The
 follower gain is 0.998 rather than the 0.9 to 0.99 of the plan, because each follower sits in its

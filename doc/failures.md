@@ -317,8 +317,9 @@ into the NaN chain of review finding F6. A 0.5 ns maximum step stopped earlier a
 corners. A 1 ns maximum step, `trtol=3` or a 60 uA tail ran through at ss_cold, but gave 27.1 to
 31.6 mV there depending on the setting. Fix: the bare 4u/0.13u tail switch stays, so every
 decision ends within a few hundred picoseconds of the SAMPLE edge, and the sigma comes down with
-a 16u/0.5u pair and 4u/0.5u regeneration devices instead (3.99 and 4.23 mV at ss_cold on the
-first run of that latch). The 50 threshold samples at ss_cold and every sign-off run of it ended.
+a 16u/0.5u pair and 4u/0.5u regeneration devices instead (3.99 and 4.23 mV at ss_cold with 8u
+kickback dummies, 3.26 and 3.79 mV as committed). None of the runs of the clean-clone CI run of
+commit 1338969 stopped.
 
 **DAC bits not binary.** The narrow-width effect of the PSP model gave a single 7.2u DAC device
 1.47 times the current per micrometre of the 0.9u unit at ss_cold (35.6 uA against 24.2 uA for
@@ -446,3 +447,9 @@ signoff takes a run without a figure as no catch. Fix: a latch that hits from th
 start of its ramp has its threshold found on the other ramp, where its output falls again, so
 the faulted run at tt reads -33.07 mV and row code8_threshold_pos fails on a figure
 (`signoff sim signoff/aparx.toml threshold --corner tt --samples 0` on a patched copy).
+
+**Stale fault patch.** The patch carries a whole copy of the latch, and commit 1338969 landed it
+as generated before the kickback dummies were widened from 8u to 20u, so the faulted latch was
+not the committed one apart from its DAC. Its CI run caught the fault all the same. Fix: the
+patch is regenerated, and the unit test fault-1 writes it afresh from the committed cells and
+fails when it differs from the committed one.
