@@ -35,6 +35,7 @@ XP3 DP SAMPLE VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
 XP4 DN SAMPLE VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
 * The DAC current would leave DN lower than DP after reset, by an amount that follows the
 * PMOS strength over corners, so both nodes are shorted while SAMPLE is low.
+* 4u: DN ends the reset 12 mV under DP at code 8 at tt, against 29 mV with 1u
 XPE DP SAMPLE DN VDD12 sg13_lv_pmos w=4u l=0.13u
 
 * hysteresis DAC on the INN-side integration node
