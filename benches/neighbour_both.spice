@@ -7,17 +7,5 @@ XCORE taph tapl outp outn sample hys0 hys1 hys2 hys3 hys0 hys1 hys2 hys3 vbn vbn
 
 .tran 0.1n 5.1u 0 2n
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save taph tapl outp outn sample hitp hitn
-run
-let vin = v(taph) - v(tapl)
-let vout = v(outp) - v(outn)
-let sample = v(sample)
-let hitp = v(hitp)
-let hitn = v(hitn)
-wrdata th.dat vin vout sample hitp hitn
-.endc
+.include $ROOT/benches/neighbour_control.inc
 .end

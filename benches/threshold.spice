@@ -9,8 +9,11 @@ IREF 0 ibias 5u
 * differential ramp around the tap level, through the tap resistance at ratio 14.9:
 * 0 to +90 mV from 0.2 to 1.2 us, then 0 to -90 mV from 1.3 to 2.3 us (2.25 mV per decision)
 VRAMP ramp 0 PWL(0 0 0.2u 0 1.2u 0.09 1.25u 0 1.3u 0 2.3u -0.09)
-BTAPH taph_src 0 V = v(ramp) / 2
-BTAPL tapl_src 0 V = -v(ramp) / 2
+* tapcm moves both taps in common mode (0 in the sign-off, 91 mV either way for review finding
+* R7, the 2 Vpp tone's swing at ratio 9.9)
+.param tapcm=0
+BTAPH taph_src 0 V = {tapcm} + v(ramp) / 2
+BTAPL tapl_src 0 V = {tapcm} - v(ramp) / 2
 RTAPH taph_src taph 4.1k
 RTAPL tapl_src tapl 4.1k
 * gate and wire of the divider output

@@ -1,49 +1,0 @@
-Aparx latch thresholds at code 8 at the ends of the common-mode span
-.include $ROOT/cells/rx_core.spice
-
-VSUP33 vdd33 0 {vdd33}
-VSUP12 vdd12 0 {vdd}
-IREF 0 ibias 5u
-.include $ROOT/benches/clock.inc
-
-* The 2 Vpp tone at ratio 9.9 moves the latch common mode by 91 mV either way (R7).
-* differential ramp around the tap level, through the tap resistance at ratio 14.9:
-* 0 to +90 mV from 0.2 to 1.2 us, then 0 to -90 mV from 1.3 to 2.3 us (2.25 mV per decision)
-VRAMP ramp 0 PWL(0 0 0.2u 0 1.2u 0.09 1.25u 0 1.3u 0 2.3u -0.09)
-BTAPH taph_src 0 V = {tapcm} + v(ramp) / 2
-BTAPL tapl_src 0 V = {tapcm} - v(ramp) / 2
-RTAPH taph_src taph 4.1k
-RTAPL tapl_src tapl 4.1k
-* gate and wire of the divider output
-CTAPH taph 0 15f
-CTAPL tapl 0 15f
-
-* code 8 on both latches
-VHYS1 hys1 0 {vdd}
-XCORE taph tapl outp outn sample 0 0 0 hys1 0 0 0 hys1 vbn vbnc hitp hitn decp decn vdd12 0 rx_core
-XBIAS ibias outp outn vbn vbnc vdd33 vdd12 0 bias
-XCLK clk decp decn sample strobe vdd12 0 clockgen
-* state bit Q at 0 (QB high) at the operating point, which the search could otherwise fail to find
-.nodeset v(xclk.qb)={vdd}
-* decoder flops on STROBE and the HIT wires
-CSTROBE strobe 0 20f
-CHITP hitp 0 12f
-CHITN hitn 0 12f
-
-.tran 0.1n 2.3u 0 2n
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save taph tapl outp outn sample hitp hitn
-run
-rusage all
-let vin = v(taph) - v(tapl)
-let vout = v(outp) - v(outn)
-let sample = v(sample)
-let hitp = v(hitp)
-let hitn = v(hitn)
-wrdata th.dat vin vout sample hitp hitn
-.endc
-.end

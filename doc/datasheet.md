@@ -6,7 +6,7 @@ string to ground, which sets a 49 kHz high-pass corner and holds the pads at 0 V
 of hv NMOS switches picks the tap for the ratio k = 4.9 + DIV, and an hv PMOS follower on each
 tap lifts the signal by one |Vgs| into the latch input range. Two StrongArm latches evaluate on a
 SAMPLE pulse that starts 0.1 to 0.2 ns after each edge of the 20 MHz clock at the CLK pin and
-ends once both latches have decided (0.5 to 1.3 ns later), so every pulse is looked at every
+ends once both latches have decided (0.6 to 1.6 ns later), so every pulse is looked at every
 25 ns. Each latch sinks (HYS + 0.5) DAC units from its INN-side integration node, so its input
 must exceed that threshold before it reports a hit. The DAC unit current is mirrored from a
 replica of the latch input device biased at the latch common mode, which keeps I/gm, and so the

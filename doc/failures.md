@@ -315,7 +315,9 @@ pull DP and DN down to where the regeneration devices turn on, ngspice had grown
 0.35 to 0.62 ns by then, and the Newton iterate of the step that held the regeneration diverged
 into the NaN chain of review finding F6. A 0.5 ns maximum step stopped earlier at all four
 corners. A 1 ns maximum step, `trtol=3` or a 60 uA tail ran through at ss_cold, but gave 27.1 to
-31.6 mV there depending on the setting. Fix: the bare 4u/0.13u tail switch stays, so every
+31.6 mV there depending on the setting. On the way, that replica's mirror gave the DAC cascode
+gate half a unit's current, which left VBNC 33 mV above VBN, put the unit devices in triode and
+made the DAC 53% strong; the cascode-gate diode takes a whole unit's current since. Fix: the bare 4u/0.13u tail switch stays, so every
 decision ends within a few hundred picoseconds of the SAMPLE edge, and the sigma comes down with
 a 16u/0.5u pair and 4u/0.5u regeneration devices instead (3.99 and 4.23 mV at ss_cold with 8u
 kickback dummies, 3.26 and 3.79 mV as committed). None of the runs of the clean-clone CI run of
@@ -447,6 +449,11 @@ signoff takes a run without a figure as no catch. Fix: a latch that hits from th
 start of its ramp has its threshold found on the other ramp, where its output falls again, so
 the faulted run at tt reads -33.07 mV and row code8_threshold_pos fails on a figure
 (`signoff sim signoff/aparx.toml threshold --corner tt --samples 0` on a patched copy).
+
+**Latch bench could not find code 0.** At the crossed corners the latch bench of commit
+d10d1aa failed at every crossing with "the measure vt0 found nothing": code 0 now sits within a
+millivolt of zero, and the bench's ramps started at zero, where the code-0 latch had already
+hit. Fix: the ramps start at -5 mV (benches/latch_tb.spice).
 
 **Stale fault patch.** The patch carries a whole copy of the latch, and commit 1338969 landed it
 as generated before the kickback dummies were widened from 8u to 20u, so the faulted latch was
