@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold
 
-.PHONY: all rtl sim patterns test unit signoff cpu records stress thresholds steps sensitivity neighbour cm-span divider-vgs power-seq decoder-delay crossed clean
+.PHONY: all rtl sim patterns test unit signoff cpu records stress kick thresholds steps sensitivity neighbour cm-span divider-vgs power-seq decoder-delay crossed crossed-stress clean
 
 all: sim
 
@@ -39,14 +39,20 @@ signoff: rtl
 	done; exit $$status
 
 cpu:
-	tclsh scripts/cpu_account.tcl build/signoff/aparx/spec
+	tclsh scripts/cpu_account.tcl build/signoff/aparx/spec faults=build/signoff/aparx/faults
 
-records: stress thresholds steps sensitivity neighbour cm-span divider-vgs power-seq decoder-delay crossed
+records: stress kick thresholds steps sensitivity neighbour cm-span divider-vgs power-seq decoder-delay crossed crossed-stress
 
 # R1: 21 alternating bits then two zeros at ratio 4.9, every corner
 stress: rtl
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim records/records.toml stress --corner $$corner --samples 0 || exit 1; \
+	done
+
+# F13: follower common mode at each decision, tap dip and tap recovery, every corner
+kick: rtl
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim records/records.toml kick --corner $$corner --samples 0 --out build/kick/$$corner || exit 1; \
 	done
 
 # R3: code-8 thresholds at every corner
@@ -67,10 +73,10 @@ neighbour:
 	    --out build/neighbour/$$deck || exit 1; \
 	done
 
-# R7: code-8 thresholds at both ends of the common-mode span, ss_cold and ff_cold
+# R7: code-8 thresholds at both ends of the tone's common-mode span, ss_cold and ff_cold
 cm-span:
 	$(SIGNOFF) sim records/latch.toml threshold_cm --corner ss_cold,ff_cold --samples 0 \
-	  --at tapcm=-0.091,0.091 --out build/cm-span
+	  --at tapcm=-0.101,0.101 --out build/cm-span
 
 # F1: threshold shift for a 10 mV gate offset on one device at a time, ss_cold
 SENSITIVITY := build/sensitivity
@@ -98,12 +104,18 @@ decoder-delay: rtl
 	$(SIGNOFF) sim records/decoder.toml decoder_delay --corner tt
 
 # Block benches at the crossed corners of the specification's ranges
-CROSSED := ff_hot_low,ff_cold_rcwcs,ss_cold_rcbcs,ss_hot_rcbcs,ss_cold_high,sf_typ,fs_typ
+CROSSED := ff_hot_low,ff_cold_rcwcs,ss_cold_rcbcs,ss_hot_rcbcs,ss_cold_high,sf_typ,fs_typ,sf_hot_low,fs_hot_low
 crossed:
 	for bench in divider_tb divider_vgs bias_tb latch_tb clockgen_tb; do \
 	  $(SIGNOFF) sim records/crossed.toml $$bench --corner $(CROSSED) --out build/crossed/$$bench || exit 1; \
 	done
 	$(SIGNOFF) sim records/crossed.toml threshold --corner $(CROSSED) --samples 0 --out build/crossed/threshold
+
+# R1 baseline stress at the skewed corners, hot at low supply
+crossed-stress: rtl
+	for corner in sf_hot_low fs_hot_low; do \
+	  $(SIGNOFF) sim records/crossed.toml stress --corner $$corner --samples 0 --out build/crossed/stress/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

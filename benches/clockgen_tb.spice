@@ -6,6 +6,9 @@ Aparx clockgen testbench: SAMPLE width, STROBE delay, capture race, rail excursi
 * supplies, the clock generator on its own rail
 VDD vdd 0 {vdd}
 VDDCG vddcg 0 {vdd}
+* keeper reset for the first 20 ns
+VRST rst_src 0 PWL(0 0 20n 0 20.2n {vdd})
+RRST rst_src rst_n 1k
 .include $ROOT/benches/clock.inc
 
 XCG clk decp decn sample strobe vddcg 0 clockgen
@@ -20,8 +23,8 @@ XB2 vbnc vbnc bx 0 sg13_lv_nmos w=1u l=0.5u
 XB3 bx bx 0 0 sg13_lv_nmos w=1u l=2u
 VINP inp 0 {vcm + 0.01}
 VINN inn 0 {vcm - 0.01}
-XLP inp inn sample 0 0 0 vdd vbn vbnc hitp decp vdd 0 latch
-XLN inn inp sample 0 0 0 vdd vbn vbnc hitn decn vdd 0 latch
+XLP inp inn sample 0 0 0 vdd vbn vbnc rst_n hitp decp vdd 0 latch
+XLN inn inp sample 0 0 0 vdd vbn vbnc rst_n hitn decn vdd 0 latch
 
 * decoder flops on STROBE, wiring is in the cell
 XF1 q1 qn1 strobe hitp vdd vdd 0 sg13g2_dfrbp_1

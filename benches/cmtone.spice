@@ -22,7 +22,7 @@ VCM cm 0 SIN(0 1 1MEG 0 0 {90 - 360 * 1e6 * tfirst})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save bh bl rxd
+save bh bl rxd xdut.hitp xdut.hitn xdut.sample xdut.strobe
 run
 rusage all
 
@@ -36,6 +36,10 @@ let rxd_moved_ns = (rxd_next_rise - rxd_first_fall) * 1e9
 
 let vbus = v(bh) - v(bl)
 let rxd = v(rxd)
-wrdata rx.dat vbus rxd
+let sample = v(xdut.sample)
+let hitp = v(xdut.hitp)
+let hitn = v(xdut.hitn)
+let strobe = v(xdut.strobe)
+wrdata rx.dat vbus rxd hitp hitn sample strobe
 .endc
 .end

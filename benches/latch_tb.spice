@@ -3,6 +3,9 @@ Aparx latch testbench: thresholds at code 8, step per code and decision delay
 .param vcm=0.75
 
 VDD vdd 0 {vdd}
+* keeper reset for the first 20 ns
+VRST rst_src 0 PWL(0 0 20n 0 20.2n {vdd})
+RRST rst_src rst_n 1k
 
 * 20 MHz clock through 200 ohm, two clock generators so that each carries two latches
 VCLK clks 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
@@ -34,12 +37,12 @@ EPB inpb cm vd 0 -0.5
 ENB innb cm vd 0 0.5
 
 * receiver pair at code 8, the negative latch with crossed inputs
-XLP inp inn sample 0 0 0 vdd vbn vbnc hitp decp vdd 0 latch
-XLN innb inpb sample 0 0 0 vdd vbn vbnc hitn decn vdd 0 latch
+XLP inp inn sample 0 0 0 vdd vbn vbnc rst_n hitp decp vdd 0 latch
+XLN innb inpb sample 0 0 0 vdd vbn vbnc rst_n hitn decn vdd 0 latch
 
 * positive latch at code 0 and code 15 for the step
-XL0 inp inn sample2 0 0 0 0 vbn vbnc hit0 dec0 vdd 0 latch
-XL15 inp inn sample2 vdd vdd vdd vdd vbn vbnc hit15 dec15 vdd 0 latch
+XL0 inp inn sample2 0 0 0 0 vbn vbnc rst_n hit0 dec0 vdd 0 latch
+XL15 inp inn sample2 vdd vdd vdd vdd vbn vbnc rst_n hit15 dec15 vdd 0 latch
 
 * HIT loads, a flop D input and 10 fF of wiring each
 XFP qp qnp strobe hitp vdd vdd 0 sg13g2_dfrbp_1

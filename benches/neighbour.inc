@@ -5,6 +5,9 @@
 VSUP33 vdd33 0 {vdd33}
 VSUP12 vdd12 0 {vdd}
 IREF 0 ibias 5u
+* keeper reset for the first 20 ns
+VRST rst_src 0 PWL(0 0 20n 0 20.2n {vdd})
+RRST rst_src rst_n 1k
 .include $ROOT/benches/clock.inc
 
 .param low = {5.3m * code - 15m}

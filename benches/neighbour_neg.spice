@@ -5,7 +5,7 @@ Aparx negative latch threshold alone on the followers
 
 * rx_core without the positive latch; the clock generator sees the negative latch twice
 XBUF taph tapl outp outn 0 buffer
-XLN outn outp sample hys0 hys1 hys2 hys3 vbn vbnc hitn decn vdd12 0 latch
+XLN outn outp sample hys0 hys1 hys2 hys3 vbn vbnc rst_n hitn decn vdd12 0 latch
 VDEC decp decn 0
 RHITP hitp 0 1meg
 CWOUTP outp 0 8f

@@ -5,7 +5,7 @@ Aparx positive latch threshold alone on the followers
 
 * rx_core without the negative latch; the clock generator sees the positive latch twice
 XBUF taph tapl outp outn 0 buffer
-XLP outp outn sample hys0 hys1 hys2 hys3 vbn vbnc hitp decp vdd12 0 latch
+XLP outp outn sample hys0 hys1 hys2 hys3 vbn vbnc rst_n hitp decp vdd12 0 latch
 VDEC decn decp 0
 RHITN hitn 0 1meg
 CWOUTP outp 0 8f

@@ -18,7 +18,7 @@ VCM cm 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save bh bl rxd xdut.outp xdut.outn xdut.sample
+save bh bl rxd xdut.outp xdut.outn xdut.sample xdut.hitp xdut.hitn xdut.strobe
 run
 rusage all
 
@@ -34,6 +34,9 @@ let vbus = v(bh) - v(bl)
 let rxd = v(rxd)
 let vlatch = v(xdut.outp) - v(xdut.outn)
 let sample = v(xdut.sample)
-wrdata rx.dat vbus rxd vlatch sample
+let hitp = v(xdut.hitp)
+let hitn = v(xdut.hitn)
+let strobe = v(xdut.strobe)
+wrdata rx.dat vbus rxd vlatch sample hitp hitn strobe
 .endc
 .end

@@ -18,7 +18,7 @@ VCM cm 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save bh bl rxd vdd33 vdd12 ibias vsup33#branch vsup12#branch vibm#branch
+save bh bl rxd vdd33 vdd12 ibias vsup33#branch vsup12#branch vibm#branch xdut.hitp xdut.hitn xdut.sample xdut.strobe
 run
 rusage all
 
@@ -38,6 +38,10 @@ let vdd12 = v(vdd12)
 let i12 = i(vsup12)
 let vib = v(ibias)
 let iib = -i(vibm)
-wrdata rx.dat vbus rxd vdd33 i33 vdd12 i12 vib iib
+let sample = v(xdut.sample)
+let hitp = v(xdut.hitp)
+let hitn = v(xdut.hitn)
+let strobe = v(xdut.strobe)
+wrdata rx.dat vbus rxd vdd33 i33 vdd12 i12 vib iib hitp hitn sample strobe
 .endc
 .end

@@ -11,7 +11,7 @@ VIBM ibias_src ibias 0
 
 .include $ROOT/benches/clock.inc
 
-* reset held for 200 ns
+* reset held for 200 ns, which also holds both latch keepers at no hit
 VRST rst_src 0 PWL(0 0 200n 0 200.2n {vdd})
 RRST rst_src rst_n 1k
 
@@ -51,11 +51,6 @@ XDUT PADH PADL clk rst_n div0 div1 div2 div3 hysp0 hysp1 hysp2 hysp3
 * decisions has no other stable state, but the operating point search could fail (NaN) on the
 * way to it.
 .nodeset v(xdut.xclk.qb)={vdd}
-* Both latches hold no hit at the operating point. Left to the search, a keeper could start
-* near its balance point and flip tens of nanoseconds later in one long step, which stopped the
-* run.
-.nodeset v(xdut.xcore.xlp.hitb)={vdd} v(xdut.xcore.xlp.hitr)=0
-.nodeset v(xdut.xcore.xln.hitb)={vdd} v(xdut.xcore.xln.hitr)=0
 
 * microcontroller input and trace
 CRXD rxd 0 50f

@@ -10,6 +10,9 @@ Aparx positive latch: threshold shift for a 10 mV gate offset on one device at a
 VSUP33 vdd33 0 {vdd33}
 VSUP12 vdd12 0 {vdd}
 IREF 0 ibias 5u
+* keeper reset for the first 20 ns
+VRST rst_src 0 PWL(0 0 20n 0 20.2n {vdd})
+RRST rst_src rst_n 1k
 .include $ROOT/benches/clock.inc
 
 * slow differential ramp around the code-8 threshold, 20 to 80 mV over 2.4 us
@@ -25,8 +28,8 @@ CTAPL tapl 0 15f
 * rx_core with the positive latch and the buffer as offset copies, code 8 on both latches
 VHYS3 hys3 0 {vdd}
 XBUF taph tapl outp outn 0 buffer_offset
-XLP outp outn sample 0 0 0 hys3 vbn vbnc hitp decp vdd12 0 latch_offset
-XLN outn outp sample 0 0 0 hys3 vbn vbnc hitn decn vdd12 0 latch
+XLP outp outn sample 0 0 0 hys3 vbn vbnc rst_n hitp decp vdd12 0 latch_offset
+XLN outn outp sample 0 0 0 hys3 vbn vbnc rst_n hitn decn vdd12 0 latch
 CWOUTP outp 0 8f
 CWOUTN outn 0 8f
 CWSAMPLE sample 0 10f

@@ -4,12 +4,15 @@ Aparx latch thresholds at code 8, slow ramps at the follower input
 VSUP33 vdd33 0 {vdd33}
 VSUP12 vdd12 0 {vdd}
 IREF 0 ibias 5u
+* keeper reset for the first 20 ns
+VRST rst_src 0 PWL(0 0 20n 0 20.2n {vdd})
+RRST rst_src rst_n 1k
 .include $ROOT/benches/clock.inc
 
 * differential ramp around the tap level, through the tap resistance at ratio 14.9:
 * 0 to +90 mV from 0.2 to 1.2 us, then 0 to -90 mV from 1.3 to 2.3 us (2.25 mV per decision)
 VRAMP ramp 0 PWL(0 0 0.2u 0 1.2u 0.09 1.25u 0 1.3u 0 2.3u -0.09)
-* tapcm moves both taps in common mode (0 in the sign-off, 91 mV either way for review finding
+* tapcm moves both taps in common mode (0 in the sign-off, 101 mV either way for review finding
 * R7, the 2 Vpp tone's swing at ratio 9.9)
 .param tapcm=0
 BTAPH taph_src 0 V = {tapcm} + v(ramp) / 2
@@ -22,7 +25,7 @@ CTAPL tapl 0 15f
 
 * code 8 on both latches
 VHYS1 hys1 0 {vdd}
-XCORE taph tapl outp outn sample 0 0 0 hys1 0 0 0 hys1 vbn vbnc hitp hitn decp decn vdd12 0 rx_core
+XCORE taph tapl outp outn sample 0 0 0 hys1 0 0 0 hys1 vbn vbnc rst_n hitp hitn decp decn vdd12 0 rx_core
 XBIAS ibias outp outn vbn vbnc vdd33 vdd12 0 bias
 XCLK clk decp decn sample strobe vdd12 0 clockgen
 * state bit Q at 0 (QB high) at the operating point, which the search could otherwise fail to find

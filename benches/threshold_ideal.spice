@@ -4,6 +4,9 @@ Aparx latch thresholds at code 8 on ideal SAMPLE and STROBE sources, the cost re
 VSUP33 vdd33 0 {vdd33}
 VSUP12 vdd12 0 {vdd}
 IREF 0 ibias 5u
+* keeper reset for the first 20 ns
+VRST rst_src 0 PWL(0 0 20n 0 20.2n {vdd})
+RRST rst_src rst_n 1k
 
 * SAMPLE and STROBE in place of the clock generator
 * A 4 ns SAMPLE pulse 0.2 ns after each edge of the bench clock (50 ns, 75 ns, ...), with 0.1 ns
@@ -26,7 +29,7 @@ CTAPL tapl 0 15f
 
 * code 8 on both latches
 VHYS1 hys1 0 {vdd}
-XCORE taph tapl outp outn sample 0 0 0 hys1 0 0 0 hys1 vbn vbnc hitp hitn decp decn vdd12 0 rx_core
+XCORE taph tapl outp outn sample 0 0 0 hys1 0 0 0 hys1 vbn vbnc rst_n hitp hitn decp decn vdd12 0 rx_core
 XBIAS ibias outp outn vbn vbnc vdd33 vdd12 0 bias
 * clock generator gate load on DECP and DECN
 CDECP decp 0 2f

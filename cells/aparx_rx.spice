@@ -5,7 +5,7 @@
 XDIV PADH PADL TAPH TAPL DIV0 DIV1 DIV2 DIV3 VDD33 VDD12 VSS divider
 XBIAS IBIAS OUTP OUTN VBN VBNC VDD33 VDD12 VSS bias
 XCORE TAPH TAPL OUTP OUTN SAMPLE HYSP0 HYSP1 HYSP2 HYSP3 HYSN0 HYSN1 HYSN2 HYSN3
-+ VBN VBNC HITP HITN DECP DECN VDD12 VSS rx_core
++ VBN VBNC RST_N HITP HITN DECP DECN VDD12 VSS rx_core
 XCLK CLK DECP DECN SAMPLE STROBE VDD12 VSS clockgen
 XDEC HITP HITN STROBE RST_N RXD VDD12 VSS decoder
 

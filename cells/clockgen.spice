@@ -50,11 +50,22 @@ XXP2 SAMPLEB CLK QB VDD12 sg13_lv_pmos w=1.5u l=0.13u
 XSN SAMPLE SAMPLEB VSS VSS sg13_lv_nmos w=4.44u l=0.13u ng=6
 XSP SAMPLE SAMPLEB VDD12 VDD12 sg13_lv_pmos w=6.72u l=0.13u ng=6
 
-* STROBE, three gate delays after SAMPLE falls
-XST1 STROBEB SAMPLE VDD12 VSS sg13g2_inv_1
-XST2 STROBED STROBEB VDD12 VSS sg13g2_inv_1
+* STROBE after SAMPLE falls
+* STROBE is held back until HIT has settled. SAMPLE ends as soon as DEC rises, which in a slow,
+* near-metastable decision comes well before the keeper has flipped, and with two inv_1 HIT
+* settled only 161 ps (tt) to 582 ps (ss_cold) ahead of STROBE. A second delay cell gave more
+* margin but cost 12% more iterations in every receiver run, because its edges come after the
+* simulator has lengthened its step again. The long first two stages add their delay inside
+* the burst of the SAMPLE edge instead.
+* 0.42u/0.5u and 0.84u/0.5u: about 0.1 ns a stage; dlygate4sd3_1: 0.24 ns (fast) to 0.54 ns
+* (slow) in the kit's Liberty
+XST1N STROBEB SAMPLE VSS VSS sg13_lv_nmos w=0.42u l=0.5u
+XST1P STROBEB SAMPLE VDD12 VDD12 sg13_lv_pmos w=0.84u l=0.5u
+XST2N STROBED STROBEB VSS VSS sg13_lv_nmos w=0.42u l=0.5u
+XST2P STROBED STROBEB VDD12 VDD12 sg13_lv_pmos w=0.84u l=0.5u
+XSTD STROBEL STROBED VDD12 VSS sg13g2_dlygate4sd3_1
 * inv_2: three flop clocks and wiring, about 15 fF
-XST3 STROBE STROBED VDD12 VSS sg13g2_inv_2
+XST3 STROBE STROBEL VDD12 VSS sg13g2_inv_2
 
 * wire load estimate
 CWCLKB CLKB VSS 2f
@@ -68,6 +79,7 @@ CWQT QT VSS 1f
 CWSAMPLEB SAMPLEB VSS 1f
 CWSTROBEB STROBEB VSS 1f
 CWSTROBED STROBED VSS 1f
+CWSTROBEL STROBEL VSS 1f
 CWSAMPLE SAMPLE VSS 20f
 CWSTROBE STROBE VSS 5f
 .ends clockgen

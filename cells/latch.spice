@@ -1,5 +1,5 @@
 * Aparx StrongArm latch with hysteresis DAC and set-reset latch
-.subckt latch INP INN SAMPLE HYS0 HYS1 HYS2 HYS3 VBN VBNC HIT DEC VDD12 VSS
+.subckt latch INP INN SAMPLE HYS0 HYS1 HYS2 HYS3 VBN VBNC RST_N HIT DEC VDD12 VSS
 
 * input pair
 * 16u/0.5u ng=8: 1.9 mV sigma for the pair
@@ -95,14 +95,23 @@ XSPP OPB OP VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
 XSNP OPB OP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XSPN ONB ON VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
 XSNN ONB ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* 1u/0.13u pull-downs: about 40 times the keeper
-XPDS HITB OPB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPDR HITR ONB VSS VSS sg13_lv_nmos w=1u l=0.13u
-* 0.3u/0.5u keeper: holds the decision until the next evaluation
-XKPB HITB HITR VDD12 VDD12 sg13_lv_pmos w=0.3u l=0.5u
+* 2u/0.13u pull-downs: about 10 times the keeper PMOS
+XPDS HITB OPB VSS VSS sg13_lv_nmos w=2u l=0.13u
+XPDR HITR ONB VSS VSS sg13_lv_nmos w=2u l=0.13u
+* keeper
+* The PMOS are the active pull-ups: a clear raises HITB through XKPB once XPDR has pulled HITR
+* down, and with the 0.3u/0.5u keeper of the first cut HIT fell 0.3 to 0.65 ns after the
+* decision against 0.03 to 0.14 ns for a set. 0.5u/0.13u: a clear within one gate delay of a set
+* The NMOS stay weak so that the reset device below wins over them.
+XKPB HITB HITR VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
 XKNB HITB HITR VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XKPR HITR HITB VDD12 VDD12 sg13_lv_pmos w=0.3u l=0.5u
+XKPR HITR HITB VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
 XKNR HITR HITB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+* keeper start
+* RST_N low holds HITB high, so the keeper has one state at the operating point and the latch
+* reports no hit until reset ends. A .nodeset cannot do this once rx_core is extracted.
+* 0.5u/0.13u: about 5 times the 0.3u/0.5u keeper NMOS
+XRST HITB RST_N VDD12 VDD12 sg13_lv_pmos w=0.5u l=0.13u
 * 1u/0.13u: drives a flop input and 10 fF
 XHP HIT HITB VDD12 VDD12 sg13_lv_pmos w=1u l=0.13u
 XHN HIT HITB VSS VSS sg13_lv_nmos w=1u l=0.13u

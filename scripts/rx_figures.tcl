@@ -2,10 +2,11 @@
 # Figures of a receiver run on the bench bus.
 #
 # Usage: tclsh scripts/rx_figures.tcl PATTERN.txt FIGURES DATA [DATA ...]
-#   FIGURES: comma-separated from bit_errors, delay, power, error_free
+#   FIGURES: comma-separated from bit_errors, delay, power, error_free, hit_setup, start_hits
 #   DATA: ngspice wrdata tables (time vbus rxd ...), relative to $SIGNOFF_DIR when set;
 #         bit errors add up over all tables, delay and bus checks use every table
-# The supply VDD12 comes from $SIGNOFF_VDD.
+# The supply VDD12 comes from $SIGNOFF_VDD. Each table's ngspice log, run.log beside it, must
+# not show a node that does not exist.
 
 source [file join [file dirname [info script]] rxmeasure.tcl]
 
@@ -25,7 +26,7 @@ if {![info exists env(SIGNOFF_VDD)] || ![string is double -strict $env(SIGNOFF_V
 set vdd $env(SIGNOFF_VDD)
 set figures [split $figure_list ,]
 foreach figure $figures {
-    if {$figure ni {bit_errors delay power error_free}} {
+    if {$figure ni {bit_errors delay power error_free hit_setup start_hits}} {
         fail "unknown figure $figure"
     }
 }
@@ -39,6 +40,8 @@ if {[catch {
     set peaks(-1) {}
     set taus(1) {}
     set taus(-1) {}
+    set setups {}
+    set start_hits 0
     foreach path $data_paths {
         if {[info exists env(SIGNOFF_DIR)] && [file pathtype $path] eq "relative"} {
             set path [file join $env(SIGNOFF_DIR) $path]
@@ -70,6 +73,27 @@ if {[catch {
             set from [expr {[lindex [dict get $pattern edges] 0] * 1e-9}]
             lappend powers [rxmeasure::average_power $times $pairs $from $stop]
         }
+
+        # latch outputs: margin of HIT ahead of STROBE, and no hit at 1 ns
+        if {"hit_setup" in $figures} {
+            set sample [rxmeasure::column $table sample]
+            set strobe [rxmeasure::column $table strobe]
+            foreach name {hitp hitn} {
+                lappend setups {*}[rxmeasure::hit_setup $times [rxmeasure::column $table $name] \
+                    $sample $strobe $vdd]
+            }
+        }
+        if {"start_hits" in $figures} {
+            foreach name {hitp hitn} {
+                set level [rxmeasure::value_at $times [rxmeasure::column $table $name] 1e-9]
+                puts [format "${name}_1ns_v = %.3f" $level]
+                if {$level >= 0.1 * $vdd} {
+                    incr start_hits
+                }
+            }
+        }
+
+        rxmeasure::check_log [file join [file dirname $path] run.log]
     }
 } message]} {
     fail $message
@@ -95,5 +119,7 @@ foreach figure $figures {
         error_free { puts "error_free = [expr {$errors == 0 ? 1 : 0}]" }
         delay { puts [format "delay_ns = %.2f" [expr {[rxmeasure::worst $delays] * 1e9}]] }
         power { puts [format "power_mw = %.4f" [expr {[rxmeasure::worst $powers] * 1e3}]] }
+        hit_setup { puts [format "hit_setup_ps = %.0f" [expr {[rxmeasure::least $setups] * 1e12}]] }
+        start_hits { puts "start_hits = $start_hits" }
     }
 }

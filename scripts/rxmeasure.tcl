@@ -326,3 +326,236 @@ proc rxmeasure::sample_rises {times sample vdd from to} {
     }
     return $edges
 }
+
+# every crossing of level, in time order: a list of {time rise|fall}
+proc rxmeasure::crossings {times values level} {
+    set result {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {($v0 < $level && $v1 >= $level) || ($v0 > $level && $v1 <= $level)} {
+            set t [expr {$v1 == $v0 ? $t1 : $t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+            lappend result [list $t [expr {$v1 > $v0 ? "rise" : "fall"}]]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $result
+}
+
+# times of the rising crossings of vdd/2
+proc rxmeasure::rises {times values vdd} {
+    set result {}
+    foreach crossing [crossings $times $values [expr {$vdd / 2.0}]] {
+        lassign $crossing t direction
+        if {$direction eq "rise"} {
+            lappend result $t
+        }
+    }
+    return $result
+}
+
+# HIT against STROBE
+# For every edge of hit (a crossing of vdd/2), the time from the point where it has settled
+# (90% of the swing for a set, 10% for a clear) to the STROBE rise that takes the decision: the
+# first one after the SAMPLE rise that made it. A HIT that settles after that STROBE gives a
+# negative margin; one that never settles, or moves before any SAMPLE, fails.
+proc rxmeasure::hit_setup {times hit sample strobe vdd} {
+    set sample_rises [rises $times $sample $vdd]
+    set strobe_rises [rises $times $strobe $vdd]
+    set edges [crossings $times $hit [expr {$vdd / 2.0}]]
+    set margins {}
+    foreach edge $edges next [lrange $edges 1 end] {
+        lassign $edge t50 direction
+        set until [expr {$next eq "" ? [lindex $times end] : [lindex $next 0]}]
+        if {$direction eq "rise"} {
+            set t_settled [first_crossing $times $hit [expr {0.9 * $vdd}] rise $t50 $until]
+        } else {
+            set t_settled [first_crossing $times $hit [expr {0.1 * $vdd}] fall $t50 $until]
+        }
+        if {$t_settled eq ""} {
+            error "rxmeasure: HIT crossed half the supply ($direction) at $t50 s and never settled"
+        }
+        set t_sample ""
+        foreach t $sample_rises {
+            if {$t > $t50} {
+                break
+            }
+            set t_sample $t
+        }
+        if {$t_sample eq ""} {
+            error "rxmeasure: HIT moved ($direction) at $t50 s, before the first SAMPLE"
+        }
+        set t_strobe ""
+        foreach t $strobe_rises {
+            if {$t > $t_sample} {
+                set t_strobe $t
+                break
+            }
+        }
+        if {$t_strobe eq ""} {
+            error "rxmeasure: no STROBE after the SAMPLE at $t_sample s that moved HIT"
+        }
+        lappend margins [expr {$t_strobe - $t_settled}]
+    }
+    return $margins
+}
+
+proc rxmeasure::least {values} {
+    if {[llength $values] == 0} {
+        error "rxmeasure: nothing to take the least of"
+    }
+    set least [lindex $values 0]
+    foreach value $values {
+        if {$value < $least} {
+            set least $value
+        }
+    }
+    return $least
+}
+
+# ngspice log of a run: a .nodeset, .ic or probe on a node that does not exist is only a
+# warning there, and the run goes on without it
+proc rxmeasure::check_log {path} {
+    if {![file readable $path]} {
+        error "rxmeasure: cannot read the simulator log $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line -nocase {^.*non-existent node.*$} $text line]} {
+        error "rxmeasure: $path: [string trim $line]"
+    }
+}
+
+# ---------------------------------------------------------------------------------------------
+# Evaluation kick (design review F13)
+
+proc rxmeasure::median {values} {
+    set count [llength $values]
+    if {$count == 0} {
+        error "rxmeasure: nothing to take the median of"
+    }
+    set sorted [lsort -real $values]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# times of the falling SAMPLE edges within [from, to]
+proc rxmeasure::sample_falls {times sample vdd from to} {
+    set edges {}
+    set t $from
+    while {1} {
+        set next [first_crossing $times $sample [expr {$vdd / 2.0}] fall $t $to]
+        if {$next eq ""} {
+            break
+        }
+        lappend edges $next
+        set t [expr {$next + 1e-12}]
+    }
+    return $edges
+}
+
+# Follower common mode through each evaluation whose SAMPLE rise lies in [from, to]. Returns one
+# dict a sample: rise, rest (common mode lead before the rise), low (lowest common mode while
+# SAMPLE is high), decision (the lower common mode of the two DEC rises) and decide (the later
+# DEC rise after the SAMPLE rise). A latch that has not decided when SAMPLE falls fails.
+proc rxmeasure::kick_common_mode {times outp outn sample decp decn vdd from to {lead 0.25e-9}} {
+    set common {}
+    foreach p $outp n $outn {
+        lappend common [expr {($p + $n) / 2.0}]
+    }
+    set rises [sample_rises $times $sample $vdd $from $to]
+    if {[llength $rises] == 0} {
+        error "rxmeasure: no SAMPLE rise between $from and $to s"
+    }
+    set result {}
+    foreach rise $rises {
+        set fall [first_crossing $times $sample [expr {$vdd / 2.0}] fall $rise [lindex $times end]]
+        if {$fall eq ""} {
+            error "rxmeasure: SAMPLE never fell after its rise at $rise s"
+        }
+        set decisions {}
+        set latest 0.0
+        foreach dec [list $decp $decn] name {DECP DECN} {
+            set t_dec [first_crossing $times $dec [expr {$vdd / 2.0}] rise $rise $fall]
+            if {$t_dec eq ""} {
+                error "rxmeasure: $name did not rise between the SAMPLE edges at $rise and $fall s"
+            }
+            lappend decisions [value_at $times $common $t_dec]
+            set latest [expr {max($latest, $t_dec - $rise)}]
+        }
+        lappend result [dict create rise $rise \
+            rest [value_at $times $common [expr {$rise - $lead}]] \
+            low [lindex [extreme $times $common min $rise $fall] 1] \
+            decision [least $decisions] decide $latest]
+    }
+    return $result
+}
+
+# Dip of a tap after each SAMPLE rise in [from, to], against its level lead before the rise, and
+# the time from the rise until the tap stays within band of that level. A period ends lead before
+# the next SAMPLE rise, because the SAMPLE edge couples into the taps before it crosses half the
+# supply. A tap still outside the band there gives the whole period and counts as unrecovered.
+# Returns one dict a sample: rise, level, dip, recovery, recovered (1 or 0).
+proc rxmeasure::tap_kick {times tap sample vdd from to {band 1e-3} {lead 0.25e-9}} {
+    set rises [sample_rises $times $sample $vdd $from [lindex $times end]]
+    set result {}
+    foreach rise $rises next [lrange $rises 1 end] {
+        if {$rise > $to} {
+            break
+        }
+        if {$next eq ""} {
+            error "rxmeasure: no SAMPLE rise after $rise s to close its period"
+        }
+        set level [value_at $times $tap [expr {$rise - $lead}]]
+        set next [expr {$next - $lead}]
+        set low [lindex [extreme $times $tap min $rise $next] 1]
+
+        # last time within the period at which the tap was outside the band
+        set i [index_before $times $rise]
+        set out_until $rise
+        set v0 [value_at $times $tap $rise]
+        set t0 $rise
+        for {incr i} {$i < [llength $times]} {incr i} {
+            set t1 [lindex $times $i]
+            if {$t1 > $next} {
+                set t1 $next
+                set v1 [value_at $times $tap $next]
+            } else {
+                set v1 [lindex $tap $i]
+            }
+            set e0 [expr {abs($v0 - $level) - $band}]
+            set e1 [expr {abs($v1 - $level) - $band}]
+            if {$e1 > 0} {
+                set out_until $t1
+            } elseif {$e0 > 0} {
+                set out_until [expr {$t0 + $e0 * ($t1 - $t0) / ($e0 - $e1)}]
+            }
+            if {$t1 >= $next} {
+                break
+            }
+            set t0 $t1
+            set v0 $v1
+        }
+        set recovered [expr {abs([value_at $times $tap $next] - $level) <= $band}]
+        lappend result [dict create rise $rise level $level dip [expr {$level - $low}] \
+            recovery [expr {$out_until - $rise}] recovered $recovered]
+    }
+    if {[llength $result] == 0} {
+        error "rxmeasure: no SAMPLE period starts between $from and $to s"
+    }
+    return $result
+}
+
+# one key of a list of dicts
+proc rxmeasure::pick {records key} {
+    set values {}
+    foreach record $records {
+        lappend values [dict get $record $key]
+    }
+    return $values
+}

@@ -5,7 +5,8 @@
 #   FROM, TO: the ramp, in seconds
 # Reads sens_nominal and one sens_LABEL table per device (time vin vout sample hitp) in
 # $SIGNOFF_DIR, and prints vth_nominal_mv and shift_LABEL_mv, referred to the latch input with
-# the follower gain of the nominal run.
+# the follower gain of the nominal run. The ngspice log, run.log in the same folder, must not
+# show a node that does not exist.
 
 source [file join [file dirname [info script]] rxmeasure.tcl]
 
@@ -66,6 +67,7 @@ if {[catch {
     if {[llength $shifts] == 0} {
         error "no device runs beside the nominal one"
     }
+    rxmeasure::check_log [file join $folder run.log]
 } message]} {
     fail $message
 }

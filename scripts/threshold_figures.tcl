@@ -2,7 +2,8 @@
 # Latch thresholds referred to the latch input, follower included.
 #
 # Usage: tclsh scripts/threshold_figures.tcl DATA POS_FROM POS_TO NEG_FROM NEG_TO
-#   DATA: wrdata table with time vin vout sample hitp hitn (relative to $SIGNOFF_DIR when set)
+#   DATA: wrdata table with time vin vout sample hitp hitn (relative to $SIGNOFF_DIR when set),
+#   with its ngspice log, run.log, beside it
 #   POS_*, NEG_*: the positive and the negative ramp, in seconds; "- -" for a latch that the
 #   bench leaves out
 # The trip point at the follower input is scaled by the follower gain measured on the same
@@ -73,6 +74,7 @@ if {[catch {
         set trip_neg [rxmeasure::ramp_threshold $times $negated $sample \
             [rxmeasure::column $table hitn] $vdd $neg_from $neg_to {*}$back_neg]
     }
+    rxmeasure::check_log [file join [file dirname $path] run.log]
 } message]} {
     fail $message
 }

@@ -132,6 +132,112 @@ test power-1 {power of three supplies with their own signs} -body {
     near [rxmeasure::average_power [rxmeasure::column $table time] $pairs 0 2e-6] 222e-6 1e-9
 } -result 1
 
+# latch outputs against STROBE
+
+# 10 ps grid over 100 ns; SAMPLE rises through 0.6 V at 10, 35, 60 and 85 ns, STROBE at 13, 38,
+# 63 and 88 ns
+proc pulses {times centres} {
+    set values {}
+    foreach t $times {
+        set v 0.0
+        foreach centre $centres {
+            if {$t >= $centre - 25e-12 && $t < $centre + 25e-12} {
+                set v [expr {0.6 + 1.2 * ($t - $centre) / 50e-12}]
+            } elseif {$t >= $centre + 25e-12 && $t < $centre + 2e-9} {
+                set v 1.2
+            }
+        }
+        lappend values $v
+    }
+    return $values
+}
+# piecewise-linear waveform through {time value} corners
+proc corners {times points} {
+    set values {}
+    foreach t $times {
+        set v [lindex $points 1]
+        foreach {t0 v0} $points {t1 v1} [lrange $points 2 end] {
+            if {$t1 eq ""} {
+                if {$t >= $t0} { set v $v0 }
+                break
+            }
+            if {$t >= $t0 && $t < $t1} {
+                set v [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+                break
+            }
+        }
+        lappend values $v
+    }
+    return $values
+}
+set grid {}
+for {set i 0} {$i <= 10000} {incr i} {
+    lappend grid [expr {$i * 10e-12}]
+}
+set sample_wave [pulses $grid {10e-9 35e-9 60e-9 85e-9}]
+set strobe_wave [pulses $grid {13e-9 38e-9 63e-9 88e-9}]
+
+test setup-1 {a sharp set at its 90% point and a slow clear at its 10% point} -body {
+    # set from 11.0 to 11.2 ns (90% at 11.18 ns), clear from 61 to 62 ns (10% at 61.9 ns)
+    set hit [corners $grid {0 0 11e-9 0 11.2e-9 1.2 61e-9 1.2 62e-9 0}]
+    set margins [rxmeasure::hit_setup $grid $hit $sample_wave $strobe_wave 1.2]
+    list [llength $margins] [near [lindex $margins 0] 1.82e-9 5e-12] [near [lindex $margins 1] 1.1e-9 5e-12]
+} -result {2 1 1}
+
+test setup-2 {a HIT that settles after its STROBE gives a negative margin} -body {
+    # rises from 87.5 to 88.5 ns: half way at 88.0 ns after the SAMPLE of 85 ns, 90% at 88.4 ns
+    set hit [corners $grid {0 0 87.5e-9 0 88.5e-9 1.2}]
+    set margins [rxmeasure::hit_setup $grid $hit $sample_wave $strobe_wave 1.2]
+    list [llength $margins] [near [lindex $margins 0] -0.4e-9 5e-12]
+} -result {1 1}
+
+test setup-3 {the least margin, in both orders} -body {
+    set late_first [corners $grid {0 0 36e-9 0 37.8e-9 1.2 61e-9 1.2 61.2e-9 0}]
+    set late_last [corners $grid {0 0 36e-9 0 36.2e-9 1.2 61e-9 1.2 62.8e-9 0}]
+    list [rxmeasure::least {3 1}] [rxmeasure::least {1 3}] \
+        [near [rxmeasure::least [rxmeasure::hit_setup $grid $late_first $sample_wave $strobe_wave 1.2]] 0.38e-9 5e-12] \
+        [near [rxmeasure::least [rxmeasure::hit_setup $grid $late_last $sample_wave $strobe_wave 1.2]] 0.38e-9 5e-12]
+} -result {1 1 1 1}
+
+test setup-4 {a HIT that crosses half the supply and never settles fails} -body {
+    set hit [corners $grid {0 0 36e-9 0 36.5e-9 0.9 37e-9 0}]
+    rxmeasure::hit_setup $grid $hit $sample_wave $strobe_wave 1.2
+} -returnCodes error -match glob -result {*never settled*}
+
+test setup-5 {a HIT that moves before the first SAMPLE fails} -body {
+    set hit [corners $grid {0 0 5e-9 0 5.2e-9 1.2}]
+    rxmeasure::hit_setup $grid $hit $sample_wave $strobe_wave 1.2
+} -returnCodes error -match glob -result {*before the first SAMPLE*}
+
+test setup-6 {a HIT edge with no STROBE after its SAMPLE fails} -body {
+    set hit [corners $grid {0 0 86e-9 0 86.2e-9 1.2}]
+    rxmeasure::hit_setup $grid $hit $sample_wave [pulses $grid {13e-9 38e-9 63e-9}] 1.2
+} -returnCodes error -match glob -result {*no STROBE*}
+
+# simulator logs
+
+test log-1 {a clean log passes} -body {
+    rxmeasure::check_log [file join $work run.log]
+} -result {}
+
+test log-2 {a nodeset on a node that does not exist fails} -body {
+    rxmeasure::check_log [file join $cases missing_node run.log]
+} -returnCodes error -match glob -result {*non-existent node - xdut.xcore.xlp.hitb*}
+
+test log-3 {a missing log fails} -body {
+    rxmeasure::check_log [file join $work nothing run.log]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test log-4 {the log check as a post script, on a bad and a good folder} -body {
+    global env
+    set env(SIGNOFF_DIR) [file join $cases missing_node]
+    set bad [catch {exec tclsh [file join $root scripts check_log.tcl] 2>@1}]
+    set env(SIGNOFF_DIR) $work
+    set good [catch {exec tclsh [file join $root scripts check_log.tcl] 2>@1}]
+    unset env(SIGNOFF_DIR)
+    list $bad $good
+} -result {1 0}
+
 # thresholds
 
 test ramp-1 {the trip point of a ramp is the input at the SAMPLE edge that flipped HIT} -body {
@@ -166,11 +272,59 @@ test ramp-5 {an output high on both ramps fails} -body {
 # command-line scripts
 
 test figures-1 {the receiver figures of the synthetic run} -body {
-    lassign [run_script rx_figures.tcl [file join $cases four_bits.txt] bit_errors,delay,power \
-        [file join $work four_bits.dat]] code output
+    lassign [run_script rx_figures.tcl [file join $cases four_bits.txt] \
+        bit_errors,delay,power,hit_setup,start_hits [file join $work four_bits.dat]] code output
     list $code [figure $output bit_errors] [near [figure $output delay_ns] 40 0.5] \
-        [figure $output power_mw] [figure $output bus_tau_neg_ns]
-} -result {0 0 1 0.2220 130.0}
+        [figure $output power_mw] [figure $output bus_tau_neg_ns] [figure $output hit_setup_ps] \
+        [figure $output start_hits] [figure $output hitp_1ns_v]
+} -result {0 0 1 0.2220 130.0 650 0 0.000}
+
+test figures-7 {a latch that holds a hit at 1 ns is counted} -body {
+    set folder [file join $work start_hit]
+    file mkdir $folder
+    file copy -force [file join $work run.log] $folder
+    set in [open [file join $work four_bits.dat]]
+    set out [open [file join $folder four_bits.dat] w]
+    puts $out [gets $in]
+    while {[gets $in line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] < 1e-6} {
+            lset fields 9 1.2
+        }
+        puts $out [join $fields " "]
+    }
+    close $in
+    close $out
+    lassign [run_script rx_figures.tcl [file join $cases four_bits.txt] start_hits \
+        [file join $folder four_bits.dat]] code output
+    list $code [figure $output start_hits] [figure $output hitp_1ns_v] [figure $output hitn_1ns_v]
+} -result {0 1 1.200 0.000}
+
+test figures-8 {a run whose log names a node that does not exist fails the receiver figures} -body {
+    set folder [file join $work bad_log]
+    file mkdir $folder
+    file copy -force [file join $work four_bits.dat] $folder
+    file copy -force [file join $cases missing_node run.log] $folder
+    lassign [run_script rx_figures.tcl [file join $cases four_bits.txt] bit_errors \
+        [file join $folder four_bits.dat]] code output
+    list $code [string match {*non-existent node*} $output]
+} -result {1 1}
+
+test figures-9 {a table without the latch outputs fails the setup figure} -body {
+    set folder [file join $work no_hits]
+    file mkdir $folder
+    file copy -force [file join $work run.log] $folder
+    set in [open [file join $work four_bits.dat]]
+    set out [open [file join $folder four_bits.dat] w]
+    while {[gets $in line] >= 0} {
+        puts $out [join [lrange [regexp -all -inline {\S+} $line] 0 8] " "]
+    }
+    close $in
+    close $out
+    lassign [run_script rx_figures.tcl [file join $cases four_bits.txt] hit_setup \
+        [file join $folder four_bits.dat]] code output
+    list $code [string match {*no column sample*} $output]
+} -result {1 1}
 
 test figures-2 {a garbled table fails the receiver figures} -body {
     lassign [run_script rx_figures.tcl [file join $cases four_bits.txt] bit_errors \
@@ -304,10 +458,30 @@ test fault-1 {the committed DAC-side patch is what its generator writes from the
 
 test cpu-1 {iterations and CPU seconds per simulated microsecond, samples of a corner together} -body {
     lassign [run_script cpu_account.tcl [file join $cases cpu_runs]] code output
-    list $code [regexp -line {^prbs +tt +1 +2.00 +10000 +40.0 +20.00 +20000 +40.0 +12000/20$} $output] \
-        [regexp -line {^threshold +ss_cold +2 +1.00 +4000 +12.0 +12.00 +2000 +6.0 +6000/10$} $output] \
+    list $code [regexp -line {^prbs +tt +1 +2.00 +10000 +40.0 +20.00 +20000 +40.0$} $output] \
+        [regexp -line {^threshold +ss_cold +2 +1.00 +4000 +12.0 +12.00 +2000 +6.0$} $output] \
+        [regexp -line {^prbs +0.7 +28 +inside$} $output] \
+        [regexp -line {^threshold +0.2 +60 +inside$} $output] \
+        [regexp -line {^total +0.9 +228 +inside$} $output] \
         [regexp -line {^ngspice CPU, all runs: 0.9 minutes$} $output]
+} -result {0 1 1 1 1 1 1}
+
+test cpu-5 {a bench over its line, beside one inside it} -body {
+    lassign [run_script cpu_account.tcl [file join $cases cpu_over]] code output
+    list $code [regexp -line {^prbs +29.0 +28 +over$} $output] \
+        [regexp -line {^cmtone +10.0 +14 +inside$} $output] \
+        [regexp -line {^total +39.0 +228 +inside$} $output]
 } -result {0 1 1 1}
+
+test cpu-6 {every run under a labelled folder counts as that bench} -body {
+    lassign [run_script cpu_account.tcl faults=[file join $cases cpu_runs]] code output
+    list $code [regexp -line {^faults +0.9 +30 +inside$} $output] [regexp -line {^prbs } $output]
+} -result {0 1 0}
+
+test cpu-7 {a bench with no line in the budget fails} -body {
+    lassign [run_script cpu_account.tcl [file join $cases cpu_unbudgeted]] code output
+    list $code [string match {*no line in the budget for stress*} $output]
+} -result {1 1}
 
 test cpu-2 {a log without rusage lines fails} -body {
     lassign [run_script cpu_account.tcl [file join $cases cpu_no_usage]] code output
@@ -380,6 +554,9 @@ test pattern-2 {the 32-bit pattern has eight pulses of each polarity on eight ph
     list [llength $phases(1)] [llength [lsort -unique $phases(1)]] \
         [llength $phases(-1)] [llength [lsort -unique $phases(-1)]]
 } -result {8 8 8 8}
+
+# figures of the design-review records
+source [file join $root tests records.tcl]
 
 file delete -force $work
 set failed $::tcltest::numTests(Failed)

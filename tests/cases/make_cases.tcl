@@ -26,12 +26,34 @@ proc rxd {t} {
     if {$t > $rise - 0.1e-9} { set v [expr {1.2 * min(1.0, ($t - $rise + 0.1e-9) / 0.2e-9)}] }
     return $v
 }
+# Latch outputs of the same run on a 0.5 ns grid. SAMPLE crosses half the supply at 50 ns + k x 25 ns
+# and STROBE 3 ns later. hitn rises from 501 to 502 ns and falls from 1001 to 1002.5 ns, hitp
+# rises from 1001 to 1002 ns. Ahead of their STROBE: 1.1 ns (hitn set at 90%), 1.1 ns (hitp set)
+# and 0.65 ns (hitn clear at 10%).
+proc edge {t from to} {
+    return [expr {min(1.0, max(0.0, ($t - $from) / ($to - $from)))}]
+}
+proc periodic {t centre} {
+    set phase [expr {fmod($t - $centre + 1000e-9, 25e-9)}]
+    if {$t < $centre - 0.5e-9} { return 0.0 }
+    if {$phase <= 0.5e-9} { return [expr {1.2 * ($phase + 0.5e-9) / 1e-9}] }
+    if {$phase < 1.5e-9} { return 1.2 }
+    if {$phase < 2.5e-9} { return [expr {1.2 * (2.5e-9 - $phase) / 1e-9}] }
+    if {$phase > 24.5e-9} { return [expr {1.2 * ($phase - 24.5e-9) / 1e-9}] }
+    return 0.0
+}
+proc sample {t} { return [periodic $t 50e-9] }
+proc strobe {t} { return [periodic $t 53e-9] }
+proc hitp {t} { return [expr {1.2 * [edge $t 1001e-9 1002e-9]}] }
+proc hitn {t} { return [expr {1.2 * ([edge $t 501e-9 502e-9] - [edge $t 1001e-9 1002.5e-9])}] }
+
 set table [open [file join $here four_bits.dat] w]
-puts $table " time vbus rxd vdd33 i33 vdd12 i12 vib iib"
+puts $table " time vbus rxd vdd33 i33 vdd12 i12 vib iib hitp hitn sample strobe"
 for {set i 0} {$i <= 4400} {incr i} {
     set t [expr {$i * 0.5e-9}]
     # 3.3 V at 30 uA, 1.2 V at 100 uA, 0.6 V at 5 uA: 99 + 120 + 3 = 222 uW
-    puts $table [format "%.6e %.6f %.6f 3.3 -30e-6 1.2 -100e-6 0.6 -5e-6" $t [bus $t] [rxd $t]]
+    puts $table [format "%.6e %.6f %.6f 3.3 -30e-6 1.2 -100e-6 0.6 -5e-6 %.4f %.4f %.4f %.4f" $t \
+        [bus $t] [rxd $t] [hitp $t] [hitn $t] [sample $t] [strobe $t]]
 }
 close $table
 
@@ -70,4 +92,11 @@ foreach {name trip_pos} {ramp.dat 0.042 ramp_low.dat -0.035 sensitivity/sens_nom
             $sample [expr {1.2 * $hitp}] [expr {1.2 * $hitn}]]
     }
     close $table
+}
+
+# logs of finished ngspice runs beside the tables
+foreach folder [list $here [file join $here sensitivity]] {
+    set log [open [file join $folder run.log] w]
+    puts $log "Transient iterations = 1000\nTotal analysis time (seconds) = 1.0"
+    close $log
 }
