@@ -95,7 +95,9 @@ that made them. A run that has not been made yet says so.
      - A 16u/0.5u input pair, 4u/0.5u regeneration NMOS and kickback dummies, with the bare tail
        switch kept. A current-defined tail was built and dropped, because its slow integration
        stopped ngspice at ss_cold (doc/failures.md, "Current-defined tail stopped the solver at
-       slow decisions"). Sigma is now 3.26 and 3.79 mV.
+       slow decisions"). Sigma was 3.26 and 3.79 mV in the CI run of commit
+       1338969, and 4.17 and 3.55 mV with the new draw that the keeper reset brought (commit
+       be3d4ee).
      - rows threshold_sigma_pos and threshold_sigma_neg; sensitivity run (``make sensitivity``)
    * - F2
      - The step per code does not track over the corners (2.45 mV at ss_cold, 4.19 mV at tt),
@@ -181,6 +183,93 @@ that made them. A run that has not been made yet says so.
        at the first. A latch that hits from the start of its ramp has its threshold measured on
        the other ramp, so the faulted latch gives a figure (-33.07 mV at tt).
      - the fault's entry in signoff/aparx.toml; the faults check of the sign-off run
+   * - F10
+     - The keepers do not start where the decks ask: the operating point leaves them at their
+       balance point at ss_cold and holding a hit at tt and ff_cold, whatever the nodeset says,
+       and once rx_core is extracted the nodeset names no longer exist, which ngspice only
+       warns about.
+     - serious
+     - A 0.5u/0.13u PMOS from RST_N holds HITB high in each latch during reset, so the keepers
+       start at no hit from the circuit itself. The receiver decks name only ports of rx_core
+       and nets outside it, and every post script fails a run whose log shows a node that does
+       not exist (scripts/check_log.tcl where a bench has no figures of its own).
+     - own row keeper_start (prbs at every corner, HITP and HITN at 1 ns); the unit tests log-1
+       to log-4 and figures-8; on the extracted core, not built yet (layout)
+   * - F11
+     - The threshold moves by about 2 mV per fF of difference between DN and DP, and DN wires
+       to five DAC bit cells, so a layout with more wire on DN lowers every threshold.
+     - serious
+     - DP gets a dummy array interleaved with the DAC array and routed like DN, and the
+       extraction gives C(DN) - C(DP) for each latch.
+     - not built yet: the layout and its extraction (signoff/pending, rx_core_layout)
+   * - F12
+     - A clear of HIT settled through the 0.3u/0.5u keeper PMOS alone, 57 ps before STROBE at
+       ff_cold, under the kit flop's setup.
+     - serious
+     - Keeper PMOS of 0.5u/0.13u act as the pull-ups of a clear, with 2u pull-downs. STROBE goes
+       through two 0.5u-long inverters and a dlygate4sd3_1, because a near-metastable decision
+       ends SAMPLE before the keeper has flipped (doc/failures.md).
+     - own row hit_setup (prbs at every corner, at least 400 ps); recorded run F12 below; the
+       decoder flow's input delays, not built yet
+   * - F13
+     - Each evaluation pulls OUTP and OUTN down by 0.35 to 0.48 V in common mode, so the latches
+       decide near or under the 0.45 V end of their input range, and the taps need 9 to 16 ns
+       to recover.
+     - minor
+     - Recorded at every corner. More follower current and smaller dummies were tried and not
+       taken (recorded run F13 below).
+     - recorded run F13 below (``make kick``)
+   * - F14
+     - A model fitted on one latch starts 7.3 mV off at code 15 beside its neighbour, and the
+       latch bench runs at a fixed common mode and unit current with a ramp that ends under
+       code 15.
+     - serious
+     - Each latch is characterised inside rx_core with the bias's own unit current, the
+       follower's common mode and the neighbour at the benches' code pairs, up to 130 mV.
+     - not built yet: the model bench (signoff/pending, model)
+   * - F15
+     - The step tracks within 13% at the four corners but not at the skewed corners (code 8 at
+       35.2 mV at sf_typ), and R7 ran at 91 mV while the tone gives 101 mV.
+     - minor
+     - sf and fs at 1.08 V, 2.97 V and 125 C join the crossed corners with the R1 stress there,
+       and R7 runs at 101 mV.
+     - recorded runs F15 and R7 below (``make crossed``, ``make crossed-stress``, ``make
+       cm-span``)
+   * - G1
+     - signoff renames the inner nets of an extracted cell only where the deck places that cell
+       itself, so a receiver deck line on a net inside rx_core misses it.
+     - serious
+     - As F10: the keepers start in the circuit, and the receiver decks name only ports of
+       rx_core and nets outside it.
+     - own row keeper_start; prbs and pattern8 on the extracted core, not built yet
+   * - G2
+     - Magic extracts every finger as a device, which would make a receiver run about 1.5 times
+       and a threshold run 1.7 times as costly, 281 CPU minutes against the 228 of the budget.
+     - serious
+     - One extracted receiver run is timed before the rest of the layout, and either the
+       project netlist merges parallel fingers or the threshold search becomes a bisection.
+     - not built yet: the CPU account on the extracted core (signoff/pending, rx_core_layout)
+   * - G3
+     - A model judged at all 16 codes with two neighbour codes costs about 260 CPU minutes a
+       corner, and a fault that a refit can absorb cannot fail the model row.
+     - serious
+     - The model is fitted on a few codes and judged on the single-bit codes and code 15 with
+       the neighbour at 8 and at 15, each threshold found by bisection, and the model fault
+       breaks one bit's binary weight.
+     - not built yet: the model bench and its fault (signoff/pending, model and fault_model)
+   * - G4
+     - 150 ps of HIT ahead of STROBE is under the slow corner's setup of the kit flop with the
+       derate and an input buffer.
+     - serious
+     - HIT reaches 90% at least 400 ps before STROBE at every corner, set and clear.
+     - own row hit_setup; the flow's SDC, not built yet
+   * - G5
+     - A layout fault that breaks the common centroid cannot fail the drawn checks, because the
+       kit's mismatch has no gradient.
+     - serious
+     - The layout fault is a slip that LVS sees, and the balance of DN and DP is an own row of
+       rx_core.toml.
+     - not built yet: the layout fault (signoff/pending, fault_layout)
 
 Recorded runs
 -------------
@@ -270,14 +359,185 @@ R5, power sequencing (``make power-seq``)
    VDD33 with IBIAS: the largest voltage across any lv device was 1.20 V at tt and 1.32 V at
    ff_cold, which is VDD12 itself. The largest hv gate-source voltage was 1.18 V.
 
+F10 and F12, keeper start and HIT against STROBE (clean-clone CI run of commit be3d4ee)
+   Both HIT outputs read 0 V 1 ns into the 32-bit run at every corner and into every 8-bit
+   sample, and no run's log shows a node that does not exist. The least time from HIT settling
+   (90% for a set, 10% for a clear) to the STROBE that takes it, in ps:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+      * - prbs (own row hit_setup)
+        - 990
+        - 1365
+        - 1587
+        - 629
+      * - cmtone
+        - 990
+        - 1379
+        - 1594
+        - 642
+      * - prbs5m
+        - 1013
+        - 1431
+        - 1627
+        - 686
+      * - pattern8, least of 50 samples
+        -
+        - 1307
+        -
+        -
+
+   Before the fix the least margin was a clear at every corner. With the stronger keeper alone it
+   was 161, 582 and 193 ps at tt, ss_cold and ff_cold, and the worst cases were near-metastable
+   decisions, in which OP and ON hang together at about 0.6 V and SAMPLE ends before the keeper
+   has flipped (doc/failures.md).
+
 R7, code-8 threshold at both ends of the common-mode span (``make cm-span``)
-   The threshold bench with both taps moved by 91 mV, the tone's swing at ratio 9.9, gave at
-   ss_cold 47.24 mV with the common mode 91 mV low, 42.78 mV at the nominal level and 40.33 mV
-   91 mV high, and at ff_cold 56.30, 47.26 and 40.57 mV (positive latch; the negative latch
-   within 0.1 mV). A lower common mode gives the pair less overdrive, so its gm falls against
-   the DAC current. At HYSP 10, which sits 1.25 to 1.32 times code 8, the low end at ff_cold
-   comes to about 71 mV, still 21 mV under the 92 mV ceiling of ratio 9.9. Files of commit
-   d10d1aa.
+   The threshold bench with both taps moved by 101 mV, the tone's swing at ratio 9.9 at the
+   measured follower gain, gives in mV (positive / negative latch):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - common mode 101 mV low
+        - common mode 101 mV high
+        - span
+      * - ss_cold
+        - 47.27 / 47.27
+        - 40.31 / 40.32
+        - 7.0 / 7.0
+      * - ff_cold
+        - 58.59 / 56.33
+        - 40.56 / 40.50
+        - 18.0 / 15.8
+
+   A lower common mode gives the pair less overdrive, so its gm falls against the DAC current.
+   Every figure lies inside the 23 to 62 mV window of code 8, with 3.4 mV left at ff_cold and
+   the common mode low. These runs used the latch with the RST_N keeper reset and a clock
+   generator with one delay cell on STROBE but two plain inverters before it, which the bench
+   loads with a capacitor only. The run at 91 mV on the files of commit d10d1aa gave 47.24 and
+   40.33 mV at ss_cold and 56.30 and 40.57 mV at ff_cold.
+
+F13, follower common mode at the decision and the taps' recovery (``make kick``)
+   The whole receiver at ratio 4.9 stays idle to 1.3 us and then takes one negative and one
+   positive pulse (benches/kick.spice, 2.4 us). The common mode at the decision is
+   (OUTP + OUTN)/2 where each latch's DEC crosses half the supply, the lower of the two latches.
+   The taps are judged on the 39 idle periods before 1.27 us: the dip is the lowest tap level
+   after a SAMPLE rise against its level 0.25 ns before it, and the recovery is the last time the
+   tap leaves a 1 mV band around its next rest level. Figures are worst / typical over the
+   evaluations from 0.3 us, from the committed cells (schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - rest (V)
+        - at the decision (V)
+        - lowest while SAMPLE is high (V)
+        - kick (mV)
+        - TAPH / TAPL dip (mV)
+        - TAPH / TAPL recovery (ns)
+      * - tt
+        - 0.759
+        - 0.422 / 0.438
+        - 0.401
+        - 358 / 356
+        - 199.7 / 198.9
+        - 16.86 / 16.80
+      * - ss_cold
+        - 0.872
+        - 0.517 / 0.522
+        - 0.513
+        - 359 / 357
+        - 211.2 / 211.1
+        - 17.40 / 17.40
+      * - ss_hot
+        - 0.706
+        - 0.398 / 0.411
+        - 0.392
+        - 314 / 311
+        - 178.3 / 179.1
+        - 20.15 / 20.11
+      * - ff_cold
+        - 0.761
+        - 0.406 / 0.429
+        - 0.379
+        - 383 / 382
+        - 209.5 / 207.8
+        - 11.33 / 11.32
+
+   The latches decide under the 0.45 V end of their input range at tt, ss_hot and ff_cold, the
+   lowest at ss_hot (0.398 V), which the review had not named. No row fails there, and every
+   tap period recovers before the next SAMPLE. At ff_cold the tap overshoots by about 1 mV some
+   13 ns after the rise, at the edge of the band, so that recovery figure is good to about 2 ns.
+
+   Two cheaper kicks were tried on scratch copies and not taken (schematic, figures at tt
+   unless named):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - as built
+        - 30 uA followers
+        - 10u/0.5u dummies
+      * - kick (mV)
+        - 357
+        - 380
+        - 327
+      * - common mode at the decision, tt / ff_cold (V)
+        - 0.422 / 0.406
+        - 0.457 / 0.442
+        - 0.445 / 0.435
+      * - code 8 at ss_cold (mV)
+        - 42.80
+        - 47.26
+        - 53.76
+      * - neighbour's shift at code 8, ss_cold (mV)
+        - -0.3
+        - +0.1
+        - +7.8
+      * - threshold sigma at ss_cold, 50 samples, positive / negative (mV)
+        - 4.07 / 3.46
+        - 4.92 / 4.02
+        - not run
+
+   More follower current raises the common mode only because the rest level rises with |Vgs|,
+   and the kick itself grows. It costs sigma and about 0.1 mW (estimated from 2 x 15 uA at
+   VDD33, not simulated). Smaller dummies bring back the neighbour's kick that F3 removed. The
+   bare tail and the 20u dummies therefore stay.
+
+F15, skewed corners hot at low supply (``make crossed``, ``make crossed-stress``)
+   sf and fs at 1.08 V, 2.97 V and 125 C, with the slow corner's passives (res, cap and hbt wcs):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - R1 stress, bit errors
+        - R1 stress, worst delay (ns)
+        - baseline after the traffic (mV)
+        - code 8, positive / negative (mV)
+      * - sf_hot_low
+        - 0
+        - 27.78
+        - 43.04
+        - 33.73 / 33.74
+      * - fs_hot_low
+        - 0
+        - 27.87
+        - 44.73
+        - 43.17 / 43.15
+
+   Code 8 at sf_hot_low is 10 mV above the 23 mV floor of its window. The block benches were not
+   run at these two corners.
 
 F3, each latch alone and beside its neighbour (``make neighbour``)
    The neighbour decks ramp at 0.42 mV a decision. The alone decks drop the other latch from

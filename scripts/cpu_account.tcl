@@ -69,7 +69,8 @@ proc cpu::run_folders {root} {
         if {![file isdirectory $entry]} {
             continue
         }
-        if {[file exists [file join $entry run.log]]} {
+        # a sign-off log beside a folder of runs (faults) is not a run
+        if {[file exists [file join $entry run.log]] && [llength [glob -nocomplain -directory $entry *.dat]] > 0} {
             lappend found $entry
         } else {
             lappend found {*}[run_folders $entry]

@@ -312,12 +312,12 @@ proc rxmeasure::ramp_threshold {times vin sample hit vdd from to {back_from ""} 
     return [value_at $times $vin [lindex $edges end]]
 }
 
-# times of the rising SAMPLE edges within [from, to]
-proc rxmeasure::sample_rises {times sample vdd from to} {
+# times of the SAMPLE edges of one direction (rise or fall) within [from, to]
+proc rxmeasure::sample_edges {times sample vdd direction from to} {
     set edges {}
     set t $from
     while {1} {
-        set next [first_crossing $times $sample [expr {$vdd / 2.0}] rise $t $to]
+        set next [first_crossing $times $sample [expr {$vdd / 2.0}] $direction $t $to]
         if {$next eq ""} {
             break
         }
@@ -325,6 +325,10 @@ proc rxmeasure::sample_rises {times sample vdd from to} {
         set t [expr {$next + 1e-12}]
     }
     return $edges
+}
+
+proc rxmeasure::sample_rises {times sample vdd from to} {
+    return [sample_edges $times $sample $vdd rise $from $to]
 }
 
 # every crossing of level, in time order: a list of {time rise|fall}
@@ -405,13 +409,7 @@ proc rxmeasure::least {values} {
     if {[llength $values] == 0} {
         error "rxmeasure: nothing to take the least of"
     }
-    set least [lindex $values 0]
-    foreach value $values {
-        if {$value < $least} {
-            set least $value
-        }
-    }
-    return $least
+    return [::tcl::mathfunc::min {*}$values]
 }
 
 # ngspice log of a run: a .nodeset, .ic or probe on a node that does not exist is only a
@@ -444,19 +442,8 @@ proc rxmeasure::median {values} {
     return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
 }
 
-# times of the falling SAMPLE edges within [from, to]
 proc rxmeasure::sample_falls {times sample vdd from to} {
-    set edges {}
-    set t $from
-    while {1} {
-        set next [first_crossing $times $sample [expr {$vdd / 2.0}] fall $t $to]
-        if {$next eq ""} {
-            break
-        }
-        lappend edges $next
-        set t [expr {$next + 1e-12}]
-    }
-    return $edges
+    return [sample_edges $times $sample $vdd fall $from $to]
 }
 
 # Follower common mode through each evaluation whose SAMPLE rise lies in [from, to]. Returns one

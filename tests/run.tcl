@@ -478,6 +478,12 @@ test cpu-6 {every run under a labelled folder counts as that bench} -body {
     list $code [regexp -line {^faults +0.9 +30 +inside$} $output] [regexp -line {^prbs } $output]
 } -result {0 1 0}
 
+test cpu-8 {a sign-off log beside the faults' runs is not a run of its own} -body {
+    lassign [run_script cpu_account.tcl faults=[file join $cases cpu_faults]] code output
+    list $code [regexp -line {^faults +tt +1 +0.50 +6000 +9.0 +18.00 +3000 +9.0$} $output] \
+        [regexp -line {^faults +0.1 +30 +inside$} $output]
+} -result {0 1 1}
+
 test cpu-7 {a bench with no line in the budget fails} -body {
     lassign [run_script cpu_account.tcl [file join $cases cpu_unbudgeted]] code output
     list $code [string match {*no line in the budget for stress*} $output]

@@ -20,40 +20,43 @@ other block is transistors, simulated as schematics with estimated wire loads.
 ```
 
 `make` runs the receiver on the 32-bit pattern at the typical corner, and `make test` runs the
-measurement tests and then the whole sign-off (21 minutes on eight cores in the last CI run).
+measurement tests and then the whole sign-off (58 minutes on eight cores in the last CI run).
 
 ## Results
 
 Every figure is from schematics with estimated wire loads, from the clean-clone `.ci/run` of
-commit 1338969 (CI). No layout is drawn yet, so no figure is extracted, although the
+commit be3d4ee (CI). No layout is drawn yet, so no figure is extracted, although the
 specification asks for extracted figures in several rows.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | function_typical: bit errors, 32-bit pattern, ratio 4.9 | 0 | 0 | | | | met |
 | bit errors, 32-bit pattern, ratio 4.9 | 0 | 0 | 0 | 0 | 0 | met |
-| delay, worst of 16 pulses | 100 ns | 26.37 ns | 27.11 ns | 27.13 ns | 25.92 ns | met |
-| power at 2 Mbps | 0.8 mW | 0.415 mW | (0.368 mW) | (0.258 mW) | (0.608 mW) | met |
-| threshold sigma, positive latch, 50 samples | 8 mV | | 3.26 mV | | | met |
-| threshold sigma, negative latch, 50 samples | 8 mV | | 3.79 mV | | | met |
+| delay, worst of 16 pulses | 100 ns | 27.02 ns | 27.81 ns | 28.15 ns | 26.35 ns | met |
+| power at 2 Mbps | 0.8 mW | 0.418 mW | (0.369 mW) | (0.259 mW) | (0.611 mW) | met |
+| threshold sigma, positive latch, 50 samples | 8 mV | | 4.17 mV | | | met |
+| threshold sigma, negative latch, 50 samples | 8 mV | | 3.55 mV | | | met |
 | yield, ratio 14.9, code 8, 50 samples | 48 of 50 | | 50 of 50 error-free | | | met |
 | bit errors with the 1 MHz tone, ratio 9.9 | 0 | 0 | 0 | 0 | 0 | met |
 | stretch: bit errors at 5 Mbps | 0 | 0 | 0 | 0 | 0 | met, printed |
-| stretch: threshold sigma, 50 samples | 4 mV | | 3.26 / 3.79 mV | | | met, printed |
-| own row: code-8 threshold inside 23 to 62 mV, positive / negative | | 42.4 / 42.4 mV | 42.8 / 42.8 mV | 36.0 / 36.0 mV | 47.3 / 47.3 mV | met |
+| stretch: threshold sigma, 50 samples | 4 mV | | 4.17 / 3.55 mV | | | positive latch missed, printed |
+| own row: code-8 threshold inside 23 to 62 mV, positive / negative | | 43.96 / 42.43 mV | 42.79 / 42.72 mV | 38.19 / 38.18 mV | 47.21 / 47.22 mV | met |
+| own row: HIT settled ahead of STROBE, 32-bit pattern | 400 ps | 990 ps | 1365 ps | 1587 ps | 629 ps | met |
+| own row: latches holding a hit 1 ns into the run | 0 | 0 | 0 | 0 | 0 | met |
 | model threshold against the core | 6 mV | model not built | | | | open |
 | decoder bench, slack and routing | 0 failures, slack 0 | decoder bench and flow not built | | | | open |
 
 Power is judged at tt only; the figures in brackets come from the same runs. Every open row is
 listed with its reason in `signoff/pending`, which CI prints, together with the project's own
-open items: the CPU budget, the latch tail that the plan asks for, and the neighbour's kick at
-code 15. No run of the sign-off stopped in the solver. The planted DAC-side fault fails the own
-code-8 row at every corner (review finding F9).
+open items: the CPU budget and the neighbour's kick at code 15. No run of the sign-off stopped in
+the solver. The planted DAC-side fault fails the own code-8 row at every corner (review finding
+F9). RST_N now also holds both latch keepers at no hit, and a new draw of the mismatch samples
+comes with the added reset device, which moved the sigma figures from 3.26 and 3.79 mV.
 
 ![32-bit pattern at tt](doc/img/prbs_tt.png)
 
 The plot is written by `scripts/plot_prbs.py` from the table that the prbs deck left at tt in
-the CI run of commit 1338969.
+the CI run of commit 1338969, before the keeper reset and the STROBE delay.
 
 ## Commands
 
@@ -75,48 +78,52 @@ prints.
 ## CPU account
 
 ngspice prints its Newton iterations and CPU seconds after every run (`rusage all`), and
-`make cpu` sums them per bench and corner from the run folders of the last sign-off run. The
-table is that sum over the clean-clone `.ci/run` of commit 1338969 (CI), with eight
-single-thread runs side by side on the eight cores and nothing else on the machine. The budget
-is the plan's, on an idle core: 12,000 iterations and 20 CPU s per simulated microsecond for the
-whole receiver, half that for the threshold bench.
+`make cpu` sums them per bench and corner from the run folders of the last sign-off run, then
+adds up each bench's CPU minutes against its line in the sign-off budget. The table is that sum
+over the clean-clone `.ci/run` of commit be3d4ee (CI), with eight single-thread runs side by
+side on the eight cores and nothing else on the machine.
 
 | bench | corner | runs | simulated us | iterations / us | CPU s / us | iterations / run | CPU s / run |
 |---|---|---|---|---|---|---|---|
-| prbs | tt | 1 | 16.12 | 14586 | 21.9 | 235197 | 352 |
-| prbs | ss_cold | 1 | 16.12 | 15652 | 24.2 | 252394 | 390 |
-| prbs | ss_hot | 1 | 16.12 | 15078 | 22.6 | 243128 | 364 |
-| prbs | ff_cold | 1 | 16.12 | 14887 | 23.5 | 240053 | 379 |
-| cmtone | tt | 1 | 5.38 | 14479 | 19.7 | 77827 | 106 |
-| cmtone | ss_cold | 1 | 5.38 | 15719 | 21.6 | 84487 | 116 |
-| cmtone | ss_hot | 1 | 5.38 | 15011 | 20.1 | 80686 | 108 |
-| cmtone | ff_cold | 1 | 5.38 | 14984 | 21.9 | 80537 | 118 |
-| pattern8 | ss_cold | 50 | 206.25 | 15854 | 23.8 | 65396 | 98 |
-| prbs5m | tt | 1 | 6.64 | 14656 | 19.3 | 97391 | 128 |
-| prbs5m | ss_cold | 1 | 6.64 | 15747 | 22.0 | 104642 | 146 |
-| prbs5m | ss_hot | 1 | 6.64 | 15099 | 23.3 | 100334 | 155 |
-| prbs5m | ff_cold | 1 | 6.64 | 14900 | 23.6 | 99012 | 157 |
-| threshold | tt | 1 | 2.30 | 14320 | 11.0 | 32935 | 25 |
-| threshold | ss_cold | 51 | 117.30 | 15470 | 13.5 | 35580 | 31 |
-| threshold | ss_hot | 1 | 2.30 | 14682 | 11.5 | 33769 | 26 |
-| threshold | ff_cold | 1 | 2.30 | 14554 | 11.7 | 33474 | 27 |
+| prbs | tt | 1 | 16.12 | 15960 | 62.7 | 257347 | 1011 |
+| prbs | ss_cold | 1 | 16.12 | 16794 | 70.8 | 270801 | 1141 |
+| prbs | ss_hot | 1 | 16.12 | 15563 | 62.0 | 250953 | 999 |
+| prbs | ff_cold | 1 | 16.12 | 15956 | 69.1 | 257293 | 1114 |
+| cmtone | tt | 1 | 5.38 | 15846 | 56.6 | 85172 | 304 |
+| cmtone | ss_cold | 1 | 5.38 | 16842 | 63.4 | 90526 | 341 |
+| cmtone | ss_hot | 1 | 5.38 | 15713 | 66.2 | 84457 | 356 |
+| cmtone | ff_cold | 1 | 5.38 | 15980 | 74.5 | 85893 | 400 |
+| pattern8 | ss_cold | 50 | 206.25 | 16840 | 66.0 | 69466 | 272 |
+| prbs5m | tt | 1 | 6.64 | 16034 | 59.8 | 106544 | 398 |
+| prbs5m | ss_cold | 1 | 6.64 | 16876 | 64.2 | 112141 | 427 |
+| prbs5m | ss_hot | 1 | 6.64 | 15619 | 54.5 | 103790 | 362 |
+| prbs5m | ff_cold | 1 | 6.64 | 16008 | 57.3 | 106370 | 381 |
+| threshold | tt | 1 | 2.30 | 15741 | 37.3 | 36204 | 86 |
+| threshold | ss_cold | 51 | 117.30 | 16468 | 39.5 | 37875 | 91 |
+| threshold | ss_hot | 1 | 2.30 | 15372 | 33.4 | 35355 | 77 |
+| threshold | ff_cold | 1 | 2.30 | 15963 | 37.8 | 36714 | 87 |
+| faults (threshold, patched) | four corners | 4 | 9.20 | 15786 | 23.5 | 36307 | 55 |
 
-The runs of that sign-off add up to 151 CPU minutes of ngspice: the spec check took 1,228 s and
-the faults check 31 s, and the whole `.ci/run` 21 minutes 9 s on eight cores. The receiver holds
-273 PSP transistors (divider 86, rx_core 128, clock generator 31, bias 28), and the decoder runs
-from its RTL through d_cosim. The wider latch devices raised the iterations by 2 to 6% against
-the CI run of commit d2675fe, which took 14,072 to 15,008 iterations per microsecond on the same
-benches. Every receiver bench misses the iteration budget by 21 to 32% and the threshold bench
-by 2.4 to 2.6 times. The CPU seconds per microsecond run from 0.96 to 1.21 times the budget for
-the receiver benches and from 1.10 to 1.35 times for the threshold bench. A scratch run of the 32-bit pattern at
-tt on a quieter host, with an earlier state of the same clock generator, the options without
-`chgtol` and the plain PULSE bench clock, took 10,170 iterations per microsecond, so the bench
-clock's forced time points (F7) and the tighter charge tolerance cost about 40% more
-iterations. That setup stopped in the solver at ff_cold. The misses are listed in
-`signoff/pending` (cpu_budget). The CPU seconds of one iteration move by 30 to 70% with the
-machine's load (in the CI run of commit d2675fe, with other simulations beside it, a 32-bit run
-took 3.7 ms an iteration, against 1.5 ms here), so iterations per simulated microsecond are the
-steadier figure.
+| bench | CPU minutes | line |
+|---|---|---|
+| prbs | 71.1 | 28 |
+| cmtone | 23.3 | 14 |
+| prbs5m | 26.1 | 12 |
+| pattern8 | 226.8 | 84 |
+| threshold (one configuration) | 81.3 | 60 |
+| faults | 3.6 | 30 |
+| total | 432.3 | 228 |
+
+The whole `.ci/run` took 58 minutes on eight cores. Every bench but the faults is over its line,
+which is listed in `signoff/pending` (cpu_budget). The iterations rose by 6 to 10% over the CI
+run of commit 1338969 (235,197 to 257,347 for the 32-bit run at tt), from the keeper reset, the
+keeper pull-ups and the STROBE delay. A second delay cell on STROBE would have cost 12% more
+(doc/failures.md). Most of the excess is the host's: an iteration of the 32-bit run took 3.9 ms
+here with eight runs side by side, against 1.5 ms in the CI run of commit 1338969 and 1.6 ms for
+a threshold run alone on this host. The CPU seconds of one iteration move that much with the
+machine and its load, so iterations per simulated microsecond are the steadier figure. The
+receiver holds 283 PSP transistors (divider 86, rx_core 130, clock generator 39, bias 28), and
+the decoder runs from its RTL through d_cosim.
 
 ## Layout of the project
 

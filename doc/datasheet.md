@@ -26,7 +26,7 @@ the kit's models, junction areas and estimated wire loads.
 | VSS | ground | | |
 | IBIAS | in | sinks 5 uA | bias reference |
 | CLK | in | 1.2 V CMOS | 20 MHz, 50% duty |
-| RST_N | in | 1.2 V CMOS | asynchronous reset of the decoder, active low, released through a two-stage synchroniser |
+| RST_N | in | 1.2 V CMOS | asynchronous reset of the decoder, active low, released through a two-stage synchroniser; while low it also holds both latches at no hit |
 | DIV[3:0] | in, static | 1.2 V CMOS | divider ratio k = 4.9 + DIV |
 | HYSP[3:0], HYSN[3:0] | in, static | 1.2 V CMOS | threshold codes of the positive and negative latch |
 | RXD | out | 1.2 V CMOS | received data, 1 after reset, drives 50 fF |
@@ -39,7 +39,7 @@ strobe period after a sample in which both latches hit, which is not a pin.
 
 ### Receiver
 
-All figures in this section come from the clean-clone `.ci/run` of commit 1338969 (schematic).
+All figures in this section come from the clean-clone `.ci/run` of commit be3d4ee (schematic).
 The 32-bit pattern runs at ratio 4.9 with HYSP 15 and HYSN 8, the tone pattern at ratio 9.9 with
 HYSP 10 and HYSN 8, and the 8-bit pattern at ratio 14.9 with code 8 on both latches. The tone
 and 8-bit patterns start with the coupling capacitors at the baseline of dense traffic.
@@ -47,11 +47,19 @@ and 8-bit patterns start with the coupling capacitors at the baseline of dense t
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | bit errors, 32-bit pattern | 0 | 0 | 0 | 0 |
-| delay, worst of 16 pulses (ns) | 26.37 | 27.11 | 27.13 | 25.92 |
-| power at 2 Mbps (mW) | 0.415 | 0.368 | 0.258 | 0.608 |
+| delay, worst of 16 pulses (ns) | 27.02 | 27.81 | 28.15 | 26.35 |
+| power at 2 Mbps (mW) | 0.418 | 0.369 | 0.259 | 0.611 |
 | bit errors with the 1 MHz tone, ratio 9.9 | 0 | 0 | 0 | 0 |
 | bit errors at 5 Mbps | 0 | 0 | 0 | 0 |
+| HIT settled ahead of STROBE, least over the 32-bit pattern (ps) | 990 | 1365 | 1587 | 629 |
+| the same over the tone / 5 Mbps patterns (ps) | 990 / 1013 | 1379 / 1431 | 1594 / 1627 | 642 / 686 |
 | 8-bit pattern decoded without error, 50 mismatch samples | | 50 of 50 | | |
+
+HIT is taken as settled at 90% of its swing for a set and at 10% for a clear, and the STROBE
+is the one that follows the SAMPLE which made the decision. Over the 50 mismatch samples of the
+8-bit pattern the least margin was 1307 ps. Both HIT outputs read 0 V 1 ns into every run,
+because RST_N holds the keepers at no hit. The STROBE delay moved the worst RXD delay by about
+0.7 ns.
 
 The bench bus measured 2.19 V and -2.20 V peaks with 35.0 ns and 129.9 to 130.0 ns decay at every
 corner. Power rose from 0.268 mW at tt with the first latch, because the DAC unit is now 2.9 times as
@@ -60,7 +68,7 @@ large (HYSP 15 and HYSN 8 take about 105 and 58 uA at tt, through the reset devi
 ![32-bit pattern at tt](img/prbs_tt.png)
 
 The plot is written by `scripts/plot_prbs.py` from the table that the prbs deck left at tt in
-the CI run of commit 1338969.
+the CI run of commit 1338969, before the keeper reset and the STROBE delay.
 
 ### Thresholds
 
@@ -72,25 +80,28 @@ both latches at the same code; the negative latch agrees with the positive one w
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| code 8, sign-off bench, positive / negative latch (mV) | 42.37 / 42.42 | 42.78 / 42.79 | 36.01 / 36.01 | 47.26 / 47.25 |
+| code 8, sign-off bench, positive / negative latch (mV) | 43.96 / 42.43 | 42.79 / 42.72 | 38.19 / 38.18 | 47.21 / 47.22 |
 | code 0 (mV) | 0.42 | 0.43 | -0.41 | 0.84 |
 | code 8 (mV) | 41.68 | 41.11 | 36.12 | 45.48 |
 | code 10 (mV) | 52.03 | 54.24 | 45.48 | 57.38 |
 | code 15 (mV) | 83.80 | 94.09 | 72.70 | 91.87 |
 | step, codes 0 to 15 (mV) | 5.56 | 6.24 | 4.87 | 6.07 |
 
-Each latch sinks (HYS + 0.5) units of about 6.8 uA at tt from its INN-side integration node,
-and the unit follows a replica of the input device, so the step stays within 13% of tt over
-the corners. Only codes 0, 8, 10 and 15 have been run; they rise in that order at every corner.
-At the ends of the common-mode span that the 1 MHz tone sweeps at ratio 9.9 (91 mV either way),
-code 8 reads 47.2 and 40.3 mV at ss_cold and 56.3 and 40.6 mV at ff_cold (`make cm-span`); a
-lower common mode raises the threshold.
+Each latch sinks (HYS + 0.5) units of about 6.8 uA at tt from its INN-side integration node, and
+the unit follows a replica of the input device, so the step stays within 13% of tt over the
+corners. Only codes 0, 8, 10 and 15 have been run; they rise in that order at every corner. At
+the ends of the common-mode span that the 1 MHz tone sweeps at ratio 9.9 (91 mV either way),
+code 8 reads 47.2 and 40.3 mV at ss_cold and 56.3 and 40.6 mV at ff_cold (`make cm-span`, files
+of commit d10d1aa); at 101 mV, the tone's swing at the measured follower gain, 47.3 and 40.3 mV
+at ss_cold and 58.6 and 40.6 mV at ff_cold (doc/design_review.rst, R7). A lower common mode
+raises the threshold.
 
-Over the 50 fixed-seed mismatch samples at ss_cold of the CI run of commit 1338969, the sample
-standard deviation is 3.26 mV for the positive latch and 3.79 mV for the negative one, with
-means of 42.0 and 42.3 mV (33.8 to 49.6 and 33.8 to 51.8 mV). The two latches' samples
-correlate with a coefficient of 0.50, so about 2.5 mV of each sigma is common to both, which
-points at the shared DAC reference. The sensitivity bench (`make sensitivity`, doc/design_review.rst) puts the input
+Over the 50 fixed-seed mismatch samples at ss_cold of the CI run of commit be3d4ee, the sample
+standard deviation is 4.17 mV for the positive latch and 3.55 mV for the negative one, with
+means of 42.6 and 42.9 mV (35.8 to 53.8 and 35.9 to 51.8 mV). The reset device added to each
+latch moved the draw of every device behind it, so these samples differ from those of commit
+1338969 (3.26 and 3.79 mV). The two latches' samples correlate with a coefficient of 0.37,
+which points at the shared DAC reference. The sensitivity bench (`make sensitivity`, doc/design_review.rst) puts the input
 pair's share at 2.1 mV, the regeneration devices' at 1.0 mV, the followers' at 0.9 mV and the
 replica's tail copy at 1.1 mV.
 
@@ -121,8 +132,12 @@ The block benches run through `signoff sim records/NAME.toml BENCH --corner CORN
 committed cells. The bias and clock generator rows come from the files of commit 1338969 with
 the configuration's solver options, the divider rows from earlier runs with each bench's own
 options (the divider has not changed since). SAMPLE lasts as long as the
-slower latch takes to decide, and every node of the clock generator stays within 0.1 V of the
-rails at every corner. The
+slower latch takes to decide. In the block bench every node of the clock generator stays within
+0.1 V of the rails at every corner, but in the tone run at ss_cold QF went 0.11 V past its rail.
+The clock generator rows were not rerun after STROBE gained its delay (two 0.5u-long inverters
+and a dlygate4sd3_1), which moves neither SAMPLE nor the nodes before it. Through the d_cosim
+bridges the decoder takes 297 to 345 ps from STROBE to RXD in the receiver runs, against the
+302 ps set in benches/decoder_rtl.inc from the kit-cell decoder at tt. The
 follower gain is 0.998 rather than the 0.9 to 0.99 of the plan, because each follower sits in its
 own well tied to its source.
 

@@ -355,6 +355,37 @@ sensitivity`), set by `alterparam` and `reset`. A string comparison in its contr
 (`if $label ne nominal`) was read as a vector name and voided the run; the loop compares the
 index instead.
 
+**The keeper nodeset did not hold, and would not survive extraction.** The nodeset of commit
+d2675fe on both keepers held only while the direct operating point converged. At ss_cold gmin
+stepping ended with both keepers at their balance point (0.472 V), and at tt and ff_cold with
+a hit held, whatever the nodeset asked. Once rx_core is extracted its inner nets are renamed,
+and ngspice only warns about a nodeset on a node that does not exist. Fix: a 0.5u/0.13u PMOS
+from RST_N holds HITB high in each latch while the decoder is in reset, so the operating point
+has one solution, and the receiver decks name no net inside rx_core. Every post script now
+fails a run whose log shows a "non-existent node" warning (scripts/check_log.tcl for the
+benches that have no figures of their own).
+
+**A clear of HIT raced STROBE.** HITB rose only through the 0.3u/0.5u keeper PMOS, so a clear
+settled 0.31 to 0.65 ns after the decision against 0.03 to 0.14 ns for a set. Fix: keeper PMOS
+of 0.5u/0.13u, which act as the pull-ups of a clear, with 2u pull-downs to keep the ratio.
+
+**STROBE still came too early after a slow decision.** With the stronger keeper and the three
+inverters of STROBE, HIT settled only 161 ps (tt), 193 ps (ff_cold) and 582 ps (ss_cold) before
+STROBE (prbs at each corner on the files of this fix, no mismatch). The worst cases are
+near-metastable decisions: OP and ON hung together at about 0.6 V for 0.2 ns at ff_cold, DEC and
+so the end of SAMPLE followed the NAND's early switching point, and the keeper flipped only once
+the latch resolved. Taking DEC from the sense inverters instead of OP and ON gained only 37 to
+49 ps at ff_cold, so it was not kept. Fix: STROBE goes through two 0.5u-long inverters and a
+dlygate4sd3_1 (629 ps at ff_cold and 995 ps at tt in the same scratch runs).
+
+**A second delay cell cost 12% of the iterations.** Two dlygate4sd3_1 gave 714 ps at ff_cold,
+but the 32-bit run at tt took 271,049 Newton iterations against 241,694 with one cell and
+235,197 in the CI run of commit 1338969, and the threshold bench 38,239 against 34,651 (33,381
+with none). The second cell switches after the step has grown again behind the SAMPLE edge, so
+each of its edges costs a new run of short steps. Fix: the long first stages, whose delay falls
+inside the burst of the SAMPLE edge (35,887 iterations on the threshold bench and 255,661 in the
+32-bit run at tt).
+
 ## Decoder
 
 **Receiver run stopped at 150 to 230 ns with "timestep too small".** The kit's tie-high cell
@@ -460,3 +491,14 @@ as generated before the kickback dummies were widened from 8u to 20u, so the fau
 not the committed one apart from its DAC. Its CI run caught the fault all the same. Fix: the
 patch is regenerated, and the unit test fault-1 writes it afresh from the committed cells and
 fails when it differs from the committed one.
+
+## Records
+
+**Every tap period read as unrecovered.** The first tap measurement of the kick record ended
+each period at the next SAMPLE crossing of half the supply, so every period read 25 ns, because
+the SAMPLE edge couples about 6 mV into the taps before it gets there. Fix: each period ends
+0.25 ns before the next SAMPLE rise, the point the next rest level is taken from.
+
+**Bus pulse inside the idle window.** The first idle window of the kick record ran to 1.29 us and
+took in the period where the first bus pulse starts at 1.3 us, which gave one unrecovered period
+at ss_cold (24.7 ns). Fix: the window ends at 1.27 us.
