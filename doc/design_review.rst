@@ -50,7 +50,8 @@ that made them. A run that has not been made yet says so.
      - An lv cascode on the VDD33 stack sees 2.4 to 2.7 V with VDD33 up and VDD12 or IBIAS absent.
      - serious
      - Every device whose drain can reach VDD33 in any power state is hv.
-     - recorded run ``make power-seq`` (largest voltage across an lv device)
+     - recorded run ``make power-seq`` of the bias and the buffer alone, with the follower
+       inputs held at 0 V through 5 kOhm (largest voltage across an lv device)
    * - R6
      - A DAC on the losing side puts the threshold at about -36 mV and swaps HYSP and HYSN.
      - minor
@@ -355,9 +356,13 @@ R4, switch gate-source voltage (``make divider-vgs``)
    at, which the delay figures include.
 
 R5, power sequencing (``make power-seq``)
+   The run covers the bias and the buffer, with the follower inputs held at 0 V through 5 kOhm.
    VDD33 first, then VDD12 and IBIAS, and the reverse, including the states with VDD33 alone and
    VDD33 with IBIAS: the largest voltage across any lv device was 1.20 V at tt and 1.32 V at
-   ff_cold, which is VDD12 itself. The largest hv gate-source voltage was 1.18 V.
+   ff_cold, which is VDD12 itself. The largest hv gate-source voltage was 1.18 V. In the whole
+   receiver the divider taps float until the switch gates are up, so during a VDD33 ramp the
+   follower outputs, which are the lv latch input gates, rise well above VDD12 and fail the
+   figure above.
 
 F10 and F12, keeper start and HIT against STROBE (clean-clone CI run of commit be3d4ee)
    Both HIT outputs read 0 V 1 ns into the 32-bit run at every corner and into every 8-bit
